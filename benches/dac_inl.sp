@@ -24,7 +24,7 @@ Vdnx dnx 0 {vrefp/2} AC 0
 Xarray sp sn ah al bh bl dp0 dp1 dp2 dp3 dp4 dpx dn0 dn1 dn2 dn3 dn4 dnx 0 unit_array
 
 * nominal unit of this corner, without mismatch
-.param unit_nominal = {sw_cap_mim_ca*pwr(4 + sw_cap_mim_dw*1e6, 2)}
+.param unit_nominal = {sw_cap_mim_ca*pwr(7 + sw_cap_mim_dw*1e6, 2)}
 Vunit unit 0 {unit_nominal*1e15}
 Runit unit 0 1k
 

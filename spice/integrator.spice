@@ -99,136 +99,136 @@ XMCRNP CIAN CIRSTB CIBN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad='int(
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
-* Ci, 64 units of 4 x 4 um per side. The unit is that of Cs and the DAC, so
+* Ci, 64 units of 7 x 7 um per side. The unit is that of Cs and the DAC, so
 * Cs/Ci stays 1 at every cap corner, and each unit draws its own mismatch.
-XCIP0 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP1 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP2 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP3 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP4 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP5 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP6 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP7 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP8 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP9 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP10 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP11 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP12 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP13 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP14 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP15 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP16 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP17 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP18 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP19 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP20 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP21 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP22 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP23 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP24 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP25 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP26 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP27 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP28 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP29 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP30 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP31 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP32 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP33 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP34 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP35 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP36 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP37 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP38 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP39 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP40 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP41 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP42 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP43 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP44 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP45 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP46 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP47 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP48 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP49 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP50 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP51 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP52 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP53 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP54 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP55 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP56 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP57 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP58 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP59 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP60 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP61 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP62 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIP63 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN0 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN1 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN2 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN3 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN4 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN5 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN6 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN7 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN8 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN9 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN10 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN11 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN12 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN13 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN14 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN15 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN16 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN17 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN18 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN19 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN20 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN21 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN22 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN23 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN24 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN25 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN26 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN27 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN28 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN29 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN30 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN31 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN32 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN33 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN34 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN35 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN36 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN37 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN38 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN39 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN40 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN41 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN42 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN43 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN44 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN45 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN46 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN47 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN48 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN49 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN50 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN51 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN52 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN53 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN54 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN55 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN56 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN57 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN58 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN59 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN60 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN61 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN62 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCIN63 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+XCIP0 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP1 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP2 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP3 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP4 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP5 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP6 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP7 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP8 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP9 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP10 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP11 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP12 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP13 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP14 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP15 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP16 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP17 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP18 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP19 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP20 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP21 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP22 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP23 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP24 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP25 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP26 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP27 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP28 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP29 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP30 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP31 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP32 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP33 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP34 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP35 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP36 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP37 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP38 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP39 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP40 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP41 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP42 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP43 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP44 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP45 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP46 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP47 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP48 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP49 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP50 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP51 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP52 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP53 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP54 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP55 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP56 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP57 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP58 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP59 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP60 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP61 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP62 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIP63 CIAP CIBP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN0 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN1 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN2 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN3 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN4 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN5 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN6 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN7 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN8 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN9 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN10 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN11 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN12 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN13 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN14 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN15 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN16 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN17 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN18 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN19 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN20 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN21 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN22 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN23 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN24 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN25 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN26 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN27 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN28 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN29 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN30 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN31 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN32 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN33 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN34 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN35 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN36 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN37 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN38 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN39 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN40 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN41 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN42 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN43 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN44 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN45 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN46 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN47 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN48 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN49 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN50 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN51 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN52 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN53 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN54 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN55 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN56 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN57 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN58 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN59 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN60 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN61 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN62 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCIN63 CIAN CIBN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 
 * estimated wire loads: Ci plates and outputs
 CwCIAP CIAP VSS 20f

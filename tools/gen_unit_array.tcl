@@ -16,6 +16,10 @@ set groups {
     {DN0 SN 1} {DN1 SN 2} {DN2 SN 4} {DN3 SN 8} {DN4 SN 16} {DNX SN 1}
 }
 
+# Unit side in um. 7 um (about 105 fF) halves the harmonic of the worst mismatch
+# sample against 4 um; see the design notes.
+set unit_side 7
+
 set pitch_x 160
 set pitch_y 200
 set per_row 16
@@ -45,7 +49,7 @@ foreach group $groups {
     for {set i 0} {$i < $count} {incr i} {
         set x [expr {($i % $per_row) * $pitch_x}]
         set yy [expr {$y + ($i / $per_row) * $pitch_y}]
-        puts $f "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $yy 0 0 {name=C${net}_$i\nmodel=cap_mim_m3_1\nW=4\nL=4\nMF=1\nspiceprefix=X\n}"
+        puts $f "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $yy 0 0 {name=C${net}_$i\nmodel=cap_mim_m3_1\nW=$unit_side\nL=$unit_side\nMF=1\nspiceprefix=X\n}"
         incr label
         puts $f "C {devices/lab_pin.sym} $x [expr {$yy - 30}] 0 1 {name=l$label sig_type=std_logic lab=$top}"
         incr label

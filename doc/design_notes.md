@@ -25,3 +25,28 @@ The first offset and power runs at tt (`signoff sim ... offset` and `... power`)
 ## The INL bench ignored the supply
 
 The first `signoff run` voided the dac_inl row, because the deck held the summing nodes at a fixed 0.9 V and never used the corner's supply. After auto-zero the summing nodes sit at the OTA's output common mode, which the bias block sets to 0.52 VDD, so the bench now holds them there. The INL did not move at tt (0.0056 LSB worst of 8 samples, schematic).
+
+## The 4 um unit left too little harmonic margin
+
+The array's INL design target is 0.004 LSB, because the sign-magnitude DAC is odd, so its bit errors land on the third harmonic inside the band. With 4 x 4 um units the schematic array gave 0.0056 LSB at tt sample 5 (0.0058 at ff_hot). We took the bit errors that dac_inl printed for the 8 tt samples (`signoff sim signoff/rodvoiceadc.toml dac_inl --corner tt --samples 8`) and ran the loop equations of the README on them for 65,536 cycles with a -3 dBFS sine on bin 67 (1022 Hz) at 1 MHz (`python3 tools/dac_harmonics.py build/signoff/rodvoiceadc.sim.dac_inl/spec/dac_inl`). These estimates come from the ideal loop with the schematic array's weights, without noise, OTA gain or clipping.
+
+| tt sample | INL, 4 um (LSB) | worst harmonic, 4 um (dBc) | SNDR, 4 um (dB) | INL, 7 um (LSB) | worst harmonic, 7 um (dBc) | SNDR, 7 um (dB) |
+|---|---|---|---|---|---|---|
+| 1 | 0.0028 | -84.4 | 83.0 | 0.0016 | -88.6 | 86.0 |
+| 2 | 0.0021 | -87.0 | 84.4 | 0.0012 | -92.4 | 86.5 |
+| 3 | 0.0029 | -83.2 | 82.2 | 0.0017 | -88.9 | 85.6 |
+| 4 | 0.0010 | -100.0 | 88.0 | 0.0006 | -98.4 | 87.8 |
+| 5 | 0.0056 | -76.0 | 75.8 | 0.0033 | -80.3 | 79.9 |
+| 6 | 0.0040 | -83.9 | 82.7 | 0.0023 | -89.7 | 85.8 |
+| 7 | 0.0025 | -87.9 | 85.1 | 0.0015 | -92.0 | 86.8 |
+| 8 | 0.0016 | -89.9 | 86.0 | 0.0009 | -93.2 | 87.2 |
+
+Sample 5 was 3 dB from the -73 dBc row before the drawn array adds any routing error. The kit's MIM mismatch scales as one over the square root of the unit's area, and the same seed draws the same normal deviates, so every error scales with the side. Scaled with `--area-ratio`, sample 5 gave -77.9 dBc at 5 um, -79.3 dBc at 6 um, -80.0 dBc at 6.5 um and -80.5 dBc at 7 um. At 6 um its INL would be 0.0039 LSB at ff_hot, which leaves nothing for the layout, so we chose 7 um (about 102 fF). The 7 um column above is measured on the resized schematic array with the same command.
+
+Ci, Cs and the DAC follow the unit, so the OTA's load grew about three times. With the OTA unchanged, settling went from 76.8 ns to 204.8 ns at tt (schematic, `signoff sim signoff/rodvoiceadc.toml settling --corner tt`), over the 200 ns row. Doubling the tail, folding and sink currents alone gave 132.9 ns, and doubling the input pair as well (W = 40 um) gave 116.7 ns. The OTA now runs its tail at 80 uA in wideband. With the drawn array extracted in, settling reads 149.0 ns at ss_cold and 131.1 ns at ff_hot, and the wideband power 0.388 mW at ss_cold and 0.523 mW at ff_hot against 0.7 mW (extracted array, other blocks schematic, `signoff sim signoff/rodvoiceadc.toml settling` and `... power` at each corner).
+
+## The whole-converter tolerance was never compared
+
+The track bench runs at reltol 1e-3 with KLU while the other benches run at 1e-4, and no comparison had been made. We ran the first 81 cycles of the track bench at tt at both tolerances, once and outside CI (schematic with the 7 um unit, before the array was drawn; a copy of benches/track.sp with `.tran` cut to 81 cycles and the reltol changed, run by `signoff sim` from a scratch configuration). PRED, read 400 ns into each cycle, was the same in all 61 cycles from the release of reset to cycle 80 (acquisition from 0 to -31, then dither between -27 and -29 about x = -27.7), so the largest difference is 0 LSB and the whole-converter runs stay at 1e-3. The run at 1e-4 took 17.5 minutes against 8 minutes at 1e-3.
+
+The loose run printed "XSPICE time is behind vtime" 6 times and the tight one none. ngspice's d_cosim code model prints it when a time step is accepted at or before the time the co-simulator has already reached. Icarus stops early at each change of its outputs and reports that time, and here every message fell on the LCLK update edge (196.8 ns into the cycle), where ngspice then accepted a point 2.6 to 18 ps earlier. Inputs sampled at that point reach the Verilog up to 18 ps late. The capture edge comes at least 20 ns after the comparator and the update edge at least 20 ns after the capture, so a lag of picoseconds cannot change DOUT or the counter.
