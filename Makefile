@@ -35,7 +35,7 @@ TCLK    := 500e-9
 PRED_PHASE := 400e-9
 TRACK_RUN := $(BUILD)/signoff/rodvoiceadc.sim.track/spec/track/tt
 
-.PHONY: build unit-test signoff test run
+.PHONY: build unit-test signoff test run packages
 
 build: netlists logic
 
@@ -48,7 +48,13 @@ signoff: build
 
 test: build unit-test signoff
 
+# Debian's python3 has the packages that tools/install_packages.sh installs
+PLOT_PYTHON := /usr/bin/python3
+
+packages:
+	bash tools/install_packages.sh
+
 # whole converter at typical, then VIN against PRED
-run: build
+run: packages build
 	signoff sim signoff/rodvoiceadc.toml track --corner tt
-	python3 tools/plot_track.py $(TRACK_RUN)/track.dat $(BUILD)/track_tt.png --period $(TCLK) --phase $(PRED_PHASE)
+	$(PLOT_PYTHON) tools/plot_track.py $(TRACK_RUN)/track.dat $(BUILD)/track_tt.png --period $(TCLK) --phase $(PRED_PHASE)
