@@ -28,8 +28,6 @@ Xdnx DNX DX VDD P2 VREFP VREFN VDD VSS dac_switch
 
 Xint SP SN OUTP OUTN P1 P1B P1E P1EB P2 P2B P2E P2EB CIRST CIRSTB RST RSTB IBIAS SPEED VDD VSS integrator
 
-* estimated wire loads: summing nodes across the array, VIN to both switch pairs
-Cwsp SP VSS 15f
-Cwsn SN VSS 15f
+* estimated wire load: VIN to both switch pairs
 Cwvin VIN VSS 40f
 .ends frontend
