@@ -1,58 +1,90 @@
-* clkgen: phase gaps and logic clock timing at 2 MHz with switch loads
+* clkgen: phase gaps, LATCH and logic clock timing on the front end, comparator and logic, wideband
 
+.include $ROOT/spice/integrator.spice
+.include $ROOT/spice/frontend.spice
+.include $ROOT/benches/include/predictor_gates.spice
+
+* CLK rises at k*tclk + tclk/4. Cycle 2 is measured: phi1 from 1125 ns, phi2 from 1375 ns.
+.param tclk = 500n
+.param vcm = '(vrefp + vrefn) / 2'
+.param trel = 'tclk/2'
+.param t21 = '2*tclk + tclk/4 - 50n'
+.param t12 = '2*tclk + 3*tclk/4 - 50n'
+.csparam t21 = {t21}
+.csparam t12 = {t12}
+
+* supplies and references
 Vdd vdd 0 {vdd}
-Vss vss 0 0
+Vrefp vrefp 0 {vrefp}
+Vrefn vrefn 0 {vrefn}
+Ibias vdd ibias {ibias}
+Vspeed speed 0 {vdd}
 
-* bench clock with 1 ns edges through 100 Ohm, reset released in the first cycle
-Vclk clk_src 0 PULSE(0 {vdd} 0 1n 1n 249n 500n)
-Rclk clk_src clk 100
-Vrst rst_n 0 PWL(0 0 400n 0 401n {vdd})
-Vovl ovl 0 {vdd}
+* clock and reset with real edges
+Vclk clk_src 0 pulse(0 {vdd} {tclk/4} 2n 2n {tclk/2 - 2n} {tclk})
+Rclk clk_src clk 50
+Vrst rst_src 0 pwl(0 0 {trel} 0 {trel + 2n} {vdd})
+Rrst rst_src rst_n 50
 
-Xdut clk rst_n ovl p1 p1b p1e p1eb p2 p2b p2e p2eb latch lclk cirst cirstb rst rstb vdd vss clkgen
+Vin vin_src 0 {vcm}
+Rin vin_src vin 1k
 
-* switch gates on each net, lumped
-Cp1 p1 0 1p
-Cp1b p1b 0 1p
-Cp2 p2 0 1p
-Cp2b p2b 0 1p
-Cp1e p1e 0 0.5p
-Cp1eb p1eb 0 0.5p
-Cp2e p2e 0 0.5p
-Cp2eb p2eb 0 0.5p
-Clclk lclk 0 20f
-Ccirst cirst 0 0.1p
-Ccirstb cirstb 0 0.1p
-Crst rst 0 0.2p
-Crstb rstb 0 0.2p
+* code -1 with DOUT held at 1, so the state stays put
+Vdx dx_src 0 {vdd}
+Xbdx dx_src 0 0 vdd vdd dx sky130_fd_sc_hd__buf_2
+Xidx dx 0 0 vdd vdd dxb sky130_fd_sc_hd__inv_2
+Vpol pol_src 0 {vdd}
+Xbpol pol_src 0 0 vdd vdd pol sky130_fd_sc_hd__buf_2
+Xipol pol 0 0 vdd vdd polb sky130_fd_sc_hd__inv_2
+Vmag0 mag0_src 0 {vdd}
+Xbmag0 mag0_src 0 0 vdd vdd mag0 sky130_fd_sc_hd__buf_2
+Vmag mag_src 0 0
+Xbmag mag_src 0 0 vdd vdd mag_low sky130_fd_sc_hd__buf_2
 
-* the comparator loads LATCH
-Vcm cm 0 0.9
-Vdiff inp cm 1m
-Xcmp inp cm latch rstb out outb vdd vss comparator
+* overload held, so CIRST fires in every phi1
+Vovl ovl_src 0 {vdd}
+Xbovl ovl_src 0 0 vdd vdd ovl sky130_fd_sc_hd__buf_2
 
-.tran 20p 1.55u
+Xclk clk rst_n ovl p1 p1b p1e p1eb p2 p2b p2e p2eb latch lclk cirst cirstb rst rstb vdd 0 clkgen
+Xfe vin vrefp vrefn outp outn p1 p1b p1e p1eb p2 p2b p2e p2eb cirst cirstb rst rstb
++ pol polb dx dxb mag0 mag_low mag_low mag_low mag_low ibias speed vdd 0 frontend
+Xcmp outn outp latch rstb dec decb vdd 0 comparator
+
+* the predictor's gates load LCLK and DEC; their outputs are left open
+Xlogic lclk dec rst_n nc_dout nc_pol nc_mag0 nc_mag1 nc_mag2 nc_mag3 nc_mag4 nc_ovl vdd 0 predictor_gates
+
+* estimated wire loads of the macro
+Cwp2 p2 0 60f
+Cwdec dec 0 10f
+
+.tran 0.1n {3*tclk - 50n}
+
 .control
+save p1 p1b p1e p1eb p2 p2b p2e p2eb latch lclk cirst vdd xcmp.oa xcmp.ob
 run
 let half = 0.5*mean(v(vdd))
+let split = abs(v(xcmp.oa) - v(xcmp.ob))
 
-* third cycle: phi1 starts at 1.0 us, phi2 at 1.25 us
-meas tran p2_fall when v(p2)=half fall=1 from=0.99u
-meas tran p2b_rise when v(p2b)=half rise=1 from=0.99u
-meas tran p1_rise when v(p1)=half rise=1 from=0.99u
-meas tran p1b_fall when v(p1b)=half fall=1 from=0.99u
-meas tran p1_fall when v(p1)=half fall=1 from=1.24u
-meas tran p1b_rise when v(p1b)=half rise=1 from=1.24u
-meas tran p2_rise when v(p2)=half rise=1 from=1.24u
-meas tran p2b_fall when v(p2b)=half fall=1 from=1.24u
-meas tran p2e_fall when v(p2e)=half fall=1 from=0.99u
-meas tran p1e_fall when v(p1e)=half fall=1 from=1.24u
-meas tran p1e_rise when v(p1e)=half rise=1 from=0.99u
-meas tran latch_rise when v(latch)=half rise=1 from=0.99u
-meas tran lclk_rise when v(lclk)=half rise=1 from=0.99u
-meas tran lclk_fall when v(lclk)=half fall=1 from=0.99u
-meas tran cirst_rise when v(cirst)=half rise=1 from=0.99u
-meas tran cirst_fall when v(cirst)=half fall=1 from=0.99u
+* end of phi2, then end of phi1
+meas tran p2_fall when v(p2)=half fall=1 from=$&t21
+meas tran p2b_rise when v(p2b)=half rise=1 from=$&t21
+meas tran p2e_fall when v(p2e)=half fall=1 from=$&t21
+meas tran p2eb_rise when v(p2eb)=half rise=1 from=$&t21
+meas tran latch_rise when v(latch)=half rise=1 from=$&t21
+meas tran p1_rise when v(p1)=half rise=1 from=$&t21
+meas tran p1b_fall when v(p1b)=half fall=1 from=$&t21
+meas tran p1e_rise when v(p1e)=half rise=1 from=$&t21
+meas tran decided when split=half rise=1 from=$&t21
+meas tran lclk_rise when v(lclk)=half rise=1 from=$&t21
+meas tran lclk_fall when v(lclk)=half fall=1 from=$&t21
+meas tran cirst_rise when v(cirst)=half rise=1 from=$&t21
+meas tran cirst_fall when v(cirst)=half fall=1 from=$&t21
+meas tran p1e_fall when v(p1e)=half fall=1 from=$&t12
+meas tran p1eb_rise when v(p1eb)=half rise=1 from=$&t12
+meas tran p1_fall when v(p1)=half fall=1 from=$&t12
+meas tran p1b_rise when v(p1b)=half rise=1 from=$&t12
+meas tran p2_rise when v(p2)=half rise=1 from=$&t12
+meas tran p2b_fall when v(p2b)=half fall=1 from=$&t12
 
 let gap_a = (min(p1_rise, p1b_fall) - max(p2_fall, p2b_rise))*1e9
 let gap_b = (min(p2_rise, p2b_fall) - max(p1_fall, p1b_rise))*1e9
@@ -60,11 +92,12 @@ let gap = min(gap_a, gap_b)
 let capture = (lclk_rise - latch_rise)*1e9
 let spacing = (lclk_fall - lclk_rise)*1e9
 let margin = (p1e_fall - lclk_fall)*1e9
-let early1 = (p1_fall - p1e_fall)*1e9
-let early2 = (p2_fall - p2e_fall)*1e9
+let early1 = (min(p1_fall, p1b_rise) - max(p1e_fall, p1eb_rise))*1e9
+let early2 = (min(p2_fall, p2b_rise) - max(p2e_fall, p2eb_rise))*1e9
 let early = min(early1, early2)
-let latch_lag = (latch_rise - p2e_fall)*1e9
+let latch_lag = (latch_rise - max(p2e_fall, p2eb_rise))*1e9
 let cirst_width = (cirst_fall - cirst_rise)*1e9
+let lead = (min(min(p1_rise, p1b_fall), p1e_rise) - decided)*1e9
 let e_skew = (p1e_rise - p1_rise)*1e9
 echo "gap_phi2_phi1_ns = $&gap_a"
 echo "gap_phi1_phi2_ns = $&gap_b"
@@ -75,6 +108,7 @@ echo "update_margin_ns = $&margin"
 echo "early_ns = $&early"
 echo "latch_lag_ns = $&latch_lag"
 echo "cirst_width_ns = $&cirst_width"
+echo "decision_lead_ns = $&lead"
 echo "early_rise_skew_ns = $&e_skew"
 .endc
 .end

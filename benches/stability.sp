@@ -1,35 +1,30 @@
-* integrator loop stability (phi2 configuration) and common-mode start-up, wideband
+* integrator loop stability (phi2 configuration), wideband
 
 Vdd vdd 0 {vdd}
 Ibias vdd ibias {ibias}
 Vspeed speed 0 {vdd}
 
-* acmode = 1 holds the switches in the phi2 configuration for .ac. The
-* transient runs with acmode = 0: 2 MHz phases, 1 ns edges, 3 ns gaps.
-.param acmode=1 vic=0 tper=500n
-.param hi={vdd*(1-acmode)}
-Vp1 p1 0 PULSE(0 {hi} 0 1n 1n 245n {tper})
-Vp1b p1b 0 PULSE({vdd} {vdd-hi} 0 1n 1n 245n {tper})
-Vp1e p1e 0 PULSE(0 {hi} 0 1n 1n 240n {tper})
-Vp1eb p1eb 0 PULSE({vdd} {vdd-hi} 0 1n 1n 240n {tper})
-Vp2 p2 0 PULSE({vdd*acmode} {vdd} 250n 1n 1n 245n {tper})
-Vp2b p2b 0 PULSE({hi} 0 250n 1n 1n 245n {tper})
-Vp2e p2e 0 PULSE({vdd*acmode} {vdd} 250n 1n 1n 240n {tper})
-Vp2eb p2eb 0 PULSE({hi} 0 250n 1n 1n 240n {tper})
-Vlatch latch 0 PULSE(0 {hi} 491n 1n 1n 258n {tper})
-
-* RST and CIRST for three cycles, released inside phi1
-Vrst rst 0 PWL(0 {hi} 1600n {hi} 1601n 0)
-Vrstb rstb 0 PWL(0 {vdd-hi} 1600n {vdd-hi} 1601n {vdd})
-Vcirst cirst 0 PWL(0 {hi} 1600n {hi} 1601n 0)
-Vcirstb cirstb 0 PWL(0 {vdd-hi} 1600n {vdd-hi} 1601n {vdd})
+* switches held in the phi2 configuration, reset released
+Vp1 p1 0 0
+Vp1b p1b 0 {vdd}
+Vp1e p1e 0 0
+Vp1eb p1eb 0 {vdd}
+Vp2 p2 0 {vdd}
+Vp2b p2b 0 0
+Vp2e p2e 0 {vdd}
+Vp2eb p2eb 0 0
+Vlatch latch 0 0
+Vrst rst 0 0
+Vrstb rstb 0 {vdd}
+Vcirst cirst 0 0
+Vcirstb cirstb 0 {vdd}
 
 * summing-node load lumped: Cs and the DAC, 96 units per side
 Vbot bot 0 {(vrefp+vrefn)/2}
-XCsp sp bot sky130_fd_pr__cap_mim_m3_1 W=40.3 L=40.3 MF=1 m=1
-XCsn sn bot sky130_fd_pr__cap_mim_m3_1 W=40.3 L=40.3 MF=1 m=1
-XCup sp dac sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCun sn dac sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+XCsp sp bot sky130_fd_pr__cap_mim_m3_1 W=68.2 L=68.2 MF=1 m=1
+XCsn sn bot sky130_fd_pr__cap_mim_m3_1 W=68.2 L=68.2 MF=1 m=1
+XCup sp dac sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+XCun sn dac sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 Vdac dac_src 0 {vrefn}
 Rdac dac_src dac 1k
 
@@ -46,15 +41,14 @@ Icm 0 cmfbi 0 ac 0
 * In the phi2 configuration the summing nodes have no DC path, so a 1 GH
 * choke per side stands in for the auto-zero switch at DC only. Likewise the
 * CMFB control: at DC the refresh keeps the sense caps at VOCM - VBN, so a
-* choke ties the control to that level. The transient opens all three.
-.param rdc={1 + (1-acmode)*1e15}
+* choke ties the control to that level.
 Lazp outp azp 1G
-Razp azp sp {rdc}
+Razp azp sp 1
 Lazn outn azn 1G
-Razn azn sn {rdc}
+Razn azn sn 1
 Bcmdc cmdc 0 V=(v(outp)+v(outn))/2 - v(xint.vocm) + v(xint.vbn)
 Lcmdc cmfbo cmdcl 1G
-Rcmdc cmdcl cmdc {rdc}
+Rcmdc cmdcl cmdc 1
 
 Xint sp sn outp outn inm inp cmfbo cmfbi p1 p1b p1e p1eb p2 p2b p2e p2eb cirst cirstb rst rstb ibias speed
 + vdd 0 integrator_loop
@@ -63,8 +57,6 @@ Xint sp sn outp outn inm inp cmfbo cmfbi p1 p1b p1e p1eb p2 p2b p2e p2eb cirst c
 Xcmp outn outp latch rstb dec decb vdd 0 comparator
 
 .include $ROOT/spice/integrator.spice
-
-.ic v(outp)={vic} v(outn)={vic}
 
 .control
 * differential loop: antisymmetric injection, P half read
@@ -123,47 +115,5 @@ let cm_ugf_mhz = cm_ugf/1e6
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
 
-* common-mode start-up from each rail: the CM at the end of every phi2
-* after RST falls, counted until it stays within 1 mV of its final value
-op
-let vdd_now = v(vdd)
-set vddv = "$&vdd_now"
-alterparam acmode=0
-
-foreach high 1 0
-  if $high = 1
-    set rail = vdd
-    alterparam vic=$vddv
-  else
-    set rail = vss
-    alterparam vic=0
-  end
-  reset
-  tran 0.5n 12000n 0 1n
-  let cm = (v(outp) + v(outn))/2
-  let ncyc = 20
-  let samples = vector(ncyc)
-  let tk0 = 1990e-9
-  let k = 0
-  while k < ncyc
-    let tk = tk0 + k*500e-9
-    meas tran cmk find cm at=$&tk
-    let samples[k] = cmk
-    let k = k + 1
-  end
-  let final = samples[ncyc-1]
-  let count = ncyc
-  let k = ncyc - 1
-  while k ge 0
-    if abs(samples[k] - final) > 1e-3
-      break
-    end
-    let count = k + 1
-    let k = k - 1
-  end
-  let cm_final_mv = final*1e3
-  echo "cm_start_{$rail}_cycles = $&count"
-  echo "cm_final_{$rail}_mv = $&cm_final_mv"
-end
 .endc
 .end

@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The switched-capacitor CMFB started from a corner-dependent state and RST_N did not preset it, so the integrator could clip for about 30 cycles.
      - medium
      - RST_N presets the CMFB capacitors. Whole-converter benches hold RST_N for 20 cycles.
-     - stability bench prints the common-mode start-up from each rail at three corners.
+     - cm_startup bench (clkgen and the real front end) prints the common-mode start-up from each rail, rows at three corners and the crossings in doc/crossings.md.
    * - R8
      - Bit weights read from w and l carry no mismatch, because the kit draws MIM mismatch inside ngspice.
      - medium
@@ -72,3 +72,48 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - medium
      - clkgen holds LCLK high for at least 20 ns at every corner, and the flow is to be constrained with the shortest spacing simulated at each corner.
      - clkgen bench (update_spacing_ns). Flow constraint: not yet run.
+
+Review of the first cut
+-----------------------
+
+The first cut met every built row at the three sign-off corners on schematics. A review of it simulated or computed the cases below from the landed design. Each row gives the failing case, the fix and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The clkgen bench loaded the phases with lumped 1 pF and 0.5 pF. At 1.98 V the gates are fastest when cold, and at ff, -40 C the gap was 1.76 ns on that bench and 1.61 ns on the real front end (row: 2 ns). LATCH rose 0.25 to 0.34 ns before P2E had fallen, so the comparator's kickback could reach Ci.
+     - high
+     - The eight fast-edge devices of the two delay chains went from L = 0.8 to 1.5 um, which gives 2.98 ns at ff, -40 C, 1.98 V. LATCH now comes from a NOR of X2 and the P2E output net itself, through two long-channel inverters, so it rises 0.84 ns (ff, -40 C) to 1.88 ns (ss_cold) after the switch gates have fallen.
+     - clkgen bench on the real front end, comparator and logic gates: rows clock_gap, clock_gap_fast (ff_hot at -40 C and 85 C) and latch_lag at every corner. Crossings in doc/crossings.md.
+   * - D2
+     - At ss_cold one CIRST pulse took a wound-up Ci only from 1.296 V to 0.122 V differential, leaving about 2.6 LSB, because near 1 V on the plate only the 2 um PMOS conducted, close to its threshold.
+     - medium
+     - The reset gates grew to W = 16 um NMOS and 48 um PMOS (nf = 8), and CIRST widened to 37.6 ns at ss_cold (RLCD L = 16). One pulse now leaves 0.010 to 0.013 LSB of a 49 to 69 LSB windup at the three corners, against 19.6 LSB with the old gates on the same bench.
+     - ci_reset bench, row ci_residual at every corner, and at the crossings in doc/crossings.md.
+   * - D3
+     - The schematic array missed the 0.004 LSB design target at sample 5 (0.0056 LSB at tt). The loop equations with its bit weights gave a worst harmonic of -76.0 dBc against the -73 dBc row, 3 dB of margin before any routing error.
+     - high
+     - The unit grew from 4 to 7 um (the design notes give the estimate for each sample at both sizes). The OTA's currents and input pair were doubled for the larger load. The array is drawn in Magic with shielded summing-node wiring.
+     - array_inl row of the drawn array's own configuration (extracted array, 8 samples at every corner) and the dac_inl row of the converter, which simulates the extracted array. Layout fault unit_array_open_contact_window fails array_inl.
+   * - D4
+     - The common-mode start-up transient ran from ideal pulse phases on a lumped summing-node load.
+     - medium
+     - benches/cm_startup.sp runs clkgen, the real front end and the comparator from each rail, with RST_N held for 20 cycles as in the whole-converter benches. The transient is gone from the stability bench, which keeps its loop-gain runs.
+     - cm_startup bench, rows cm_startup_from_vdd and cm_startup_from_vss at every corner.
+   * - D5
+     - The track bench runs at reltol 1e-3 while the configuration sets 1e-4, with no comparison, and prints "XSPICE time is behind vtime".
+     - low
+     - No change. PRED was equal in all 61 cycles of an 81-cycle piece at tt at both tolerances, and the message marks a lag of at most 18 ps on the LCLK update edge.
+     - One run outside CI, recorded in the design notes.
+   * - D6
+     - On a fresh machine `make run` stopped at the plot with "No module named 'matplotlib'", since only .ci/run installed packages.
+     - low
+     - tools/install_packages.sh installs the Debian packages (python3-matplotlib among them), and both .ci/run and `make run` call it.
+     - .ci/run on a clean clone.

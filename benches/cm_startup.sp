@@ -1,0 +1,106 @@
+* common-mode start-up from each rail through reset, front end and clock generator, wideband
+
+.include $ROOT/spice/integrator.spice
+.include $ROOT/spice/frontend.spice
+
+* CLK rises at k*tclk + tclk/4, and phi2 of cycle k ends at (k+1)*tclk + tclk/4.
+* RST_N is released in phi1 of cycle 20, as in the whole-converter benches.
+.param tclk = 500n
+.param vcm = '(vrefp + vrefn) / 2'
+.param trel = '20*tclk + tclk/2'
+.param ncycles = 16
+.param tstop = 'trel + (ncycles + 0.5)*tclk'
+.param vstart = 0
+.csparam tclk = {tclk}
+.csparam trel = {trel}
+.csparam ncycles = {ncycles}
+.csparam tstop = {tstop}
+.csparam vdd_level = {vdd}
+
+* supplies and references
+Vdd vdd 0 {vdd}
+Vrefp vrefp 0 {vrefp}
+Vrefn vrefn 0 {vrefn}
+Ibias vdd ibias {ibias}
+Vspeed speed 0 {vdd}
+
+* clock and reset with real edges
+Vclk clk_src 0 pulse(0 {vdd} {tclk/4} 2n 2n {tclk/2 - 2n} {tclk})
+Rclk clk_src clk 50
+Vrst rst_src 0 pwl(0 0 {trel} 0 {trel + 2n} {vdd})
+Rrst rst_src rst_n 50
+
+Vin vin_src 0 {vcm}
+Rin vin_src vin 1k
+
+* Code -1 with DOUT held at 1 cancels the stabilizing unit, so the
+* differential state stays near zero while the common mode settles.
+Vdx dx_src 0 {vdd}
+Xbdx dx_src 0 0 vdd vdd dx sky130_fd_sc_hd__buf_2
+Xidx dx 0 0 vdd vdd dxb sky130_fd_sc_hd__inv_2
+Vpol pol_src 0 {vdd}
+Xbpol pol_src 0 0 vdd vdd pol sky130_fd_sc_hd__buf_2
+Xipol pol 0 0 vdd vdd polb sky130_fd_sc_hd__inv_2
+Vmag0 mag0_src 0 {vdd}
+Xbmag0 mag0_src 0 0 vdd vdd mag0 sky130_fd_sc_hd__buf_2
+Vmag mag_src 0 0
+Xbmag mag_src 0 0 vdd vdd mag_low sky130_fd_sc_hd__buf_2
+
+Xclk clk rst_n 0 p1 p1b p1e p1eb p2 p2b p2e p2eb latch lclk cirst cirstb rst rstb vdd 0 clkgen
+Xfe vin vrefp vrefn outp outn p1 p1b p1e p1eb p2 p2b p2e p2eb cirst cirstb rst rstb
++ pol polb dx dxb mag0 mag_low mag_low mag_low mag_low ibias speed vdd 0 frontend
+Xcmp outn outp latch rstb dec decb vdd 0 comparator
+
+* estimated wire loads of the macro
+Cwp2 p2 0 60f
+Cwdec dec 0 10f
+
+* OTA outputs, CMFB control and CMFB capacitor plates at one rail
+.ic v(outp)={vstart} v(outn)={vstart} v(xfe.xint.cmfb)={vstart}
++ v(xfe.xint.xloop.xcmfb.rpt)={vstart} v(xfe.xint.xloop.xcmfb.rpb)={vstart}
++ v(xfe.xint.xloop.xcmfb.rnt)={vstart} v(xfe.xint.xloop.xcmfb.rnb)={vstart}
+
+.control
+save outp outn
+
+foreach high 1 0
+  if $high = 1
+    set rail = vdd
+    alterparam vstart = $&vdd_level
+  else
+    set rail = vss
+    alterparam vstart = 0
+  end
+  reset
+  tran 1n $&tstop 0 5n
+
+  * Common mode 5 ns before each phi2 ends. Sample k is taken k + 0.75
+  * cycles after the release, so a last sample outside 1 mV of the final
+  * value at k counts as k + 2 cycles.
+  let cm = (v(outp) + v(outn))/2
+  let samples = vector(ncycles)
+  let k = 0
+  while k < ncycles
+    let tk = trel + k*tclk + 0.75*tclk - 5n
+    meas tran cm_k find cm at=$&tk
+    let samples[k] = cm_k
+    let k = k + 1
+  end
+  let final = samples[ncycles - 1]
+  let count = 1
+  let k = ncycles - 1
+  while k ge 0
+    if abs(samples[k] - final) > 1e-3
+      let count = k + 2
+      break
+    end
+    let k = k - 1
+  end
+  let final_mv = final*1e3
+  let first_mv = samples[0]*1e3
+  echo "cm_start_{$rail}_cycles = $&count"
+  echo "cm_final_{$rail}_mv = $&final_mv"
+  echo "cm_first_{$rail}_mv = $&first_mv"
+end
+.endc
+.end

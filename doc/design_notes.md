@@ -50,3 +50,17 @@ Ci, Cs and the DAC follow the unit, so the OTA's load grew about three times. Wi
 The track bench runs at reltol 1e-3 with KLU while the other benches run at 1e-4, and no comparison had been made. We ran the first 81 cycles of the track bench at tt at both tolerances, once and outside CI (schematic with the 7 um unit, before the array was drawn; a copy of benches/track.sp with `.tran` cut to 81 cycles and the reltol changed, run by `signoff sim` from a scratch configuration). PRED, read 400 ns into each cycle, was the same in all 61 cycles from the release of reset to cycle 80 (acquisition from 0 to -31, then dither between -27 and -29 about x = -27.7), so the largest difference is 0 LSB and the whole-converter runs stay at 1e-3. The run at 1e-4 took 17.5 minutes against 8 minutes at 1e-3.
 
 The loose run printed "XSPICE time is behind vtime" 6 times and the tight one none. ngspice's d_cosim code model prints it when a time step is accepted at or before the time the co-simulator has already reached. Icarus stops early at each change of its outputs and reports that time, and here every message fell on the LCLK update edge (196.8 ns into the cycle), where ngspice then accepted a point 2.6 to 18 ps earlier. Inputs sampled at that point reach the Verilog up to 18 ps late. The capture edge comes at least 20 ns after the comparator and the update edge at least 20 ns after the capture, so a lag of picoseconds cannot change DOUT or the counter.
+
+## Common-mode start-up needs a long reset
+
+On the new start-up bench (clkgen, the real front end and the comparator, `signoff sim signoff/rodvoiceadc.toml cm_startup`) a reset released a quarter cycle after the start took 10 cycles at tt to bring the output common mode within 1 mV, right at the row. In reset the common mode settles through the VOCM divider with a time constant of about 1 us, so a short reset hands the loop a common mode that is still moving. With RST_N held for 20 cycles, as in the whole-converter benches, start-up takes 5 cycles at tt, 6 at ss_cold and 7 at ff_hot (schematic front end with the drawn array extracted). RST_N must therefore be held for at least 10 us (20 cycles at 2 MHz).
+
+## The phase gap was shortest at fast and cold
+
+The clkgen bench loaded the phases with lumped capacitors, and on it the non-overlap gap at ff and 1.98 V was 1.76 ns at -40 C (`signoff sim signoff/rodvoiceadc.toml clkgen --corner ff_hot --at temp=-40`), under the 2 ns row, while ff_hot at 85 C passed. The gap is a chain of gate delays, and at 1.98 V the gates are fastest when cold. The bench now drives the real front end, comparator and logic gates, where the same case gave 1.62 ns. The eight fast-edge devices of the two delay chains went from L = 0.8 to 1.5 um, and the gap is now 2.98 ns at ff, -40 C, 3.76 ns at ff_hot and 6.30 ns at ss_cold (schematic). No poly resistor or MIM capacitor is in this path, so the passive corners do not move it. The case stays in CI as the row clock_gap_fast.
+
+The same bench showed LATCH rising 0.25 to 0.34 ns before P2E had fallen, at every corner. LATCH was a buffered copy of P2E_N, two stages from it against three for P2E. It now comes from a NOR of X2 and the P2E output net itself, and two inverters with L = 1.8 um on its rising path put it 0.84 ns (ff, -40 C) to 1.88 ns (ss_cold) after P2E. The comparator still decides 5.6 to 12.6 ns before phi1 begins (decision_lead_ns).
+
+## One reset pulse left charge on Ci
+
+After an overload the plates of each Ci meet between about 0.6 and 1.1 V, where at ss_cold only one device of the 1 um NMOS and 2 um PMOS reset gate conducts, close to its threshold. On the ci_reset bench (Ci wound up rail to rail, two overload cycles, then one CIRST pulse) the old gate left 19.6 LSB of a 69 LSB windup at ss_cold. The gates are now 16 um NMOS and 48 um PMOS, eight fingers each, and RLCD's length went from 40 to 16 um, which widens CIRST at ss_cold from 28.4 to 37.6 ns without moving the capture, spacing or margin edges. One pulse leaves 0.0134 LSB at tt, 0.0104 at ss_cold and 0.0126 at ff_hot (schematic, `signoff sim signoff/rodvoiceadc.toml ci_reset`). The residual hardly depends on the pulse width, so it is probably the charge that the wide gates inject as they open, which was not tested.
