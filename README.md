@@ -60,7 +60,7 @@ Phi1 (CLK high) auto-zeroes the OTA, fills sampling capacitor A from VIN and set
 | cmfb | xschem/cmfb.sch | switched-capacitor CMFB, preset by RST |
 | comparator | xschem/comparator.sch | StrongARM latch with an SR output, cleared by RST_N |
 | clkgen | xschem/clkgen.sch | non-overlapping phases, early phases, LATCH, LCLK timed by poly resistors and MIM capacitors, CIRST |
-| unit_array | xschem/unit_array.sch | 192 cap_mim_m3_1 units of 4 x 4 um, one instance each (made by tools/gen_unit_array.tcl) |
+| unit_array | xschem/unit_array.sch, layout/unit_array.tcl | 192 cap_mim_m3_1 units of 7 x 7 um, one instance each (schematic made by tools/gen_unit_array.tcl), drawn in Magic as a 12 x 16 common-centroid core with a dummy ring |
 | dac_switch | xschem/dac_switch.sch | bottom-plate switch of one DAC bit, one signed input |
 | input_switch | xschem/input_switch.sch | LVT transmission gates of one sampling capacitor |
 | integrator | spice/integrator.spice | OTA, CMFB, auto-zero and Ci switches, Ci, Ci reset |
@@ -104,9 +104,9 @@ The project is judged by `signoff`, the sign-off tool of this machine, which run
 
 ## Use
 
-The build needs ngspice, xschem, Icarus Verilog, Yosys, Tcl 8.6 with tcllib, `signoff`, and the sky130A PDK under PDK_ROOT (default /opt/pdk).
+The build needs ngspice, xschem, Icarus Verilog, Yosys, Magic, netgen, KLayout, Tcl 8.6 with tcllib, `signoff`, and the sky130A PDK under PDK_ROOT (default /opt/pdk).
 
     make test    # netlists, logic, unit tests, then signoff run on each configuration
     make run     # the whole converter at typical, and build/track_tt.png from its record
 
-`make run` needs matplotlib for the plot. `.ci/run` installs the Debian packages and calls `make test`.
+Both `make run` and `.ci/run` install the Debian packages they use (tcllib, patch, python3-matplotlib and the like) with tools/install_packages.sh, and `.ci/run` then calls `make test`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md. `make layout-plot` renders doc/plots/unit_array.png from the built GDS.
