@@ -72,35 +72,42 @@ The predictor runs inside ngspice through d_cosim and Icarus (benches/include/pr
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), simulated by `signoff run signoff/rodvoiceadc.toml` in `.ci/run` on a clean clone on 2026-12-22, at the typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, -40 C) and fast-hot (ff, 1.98 V, 85 C) corners. The worst value over the corners is given, and rows with mismatch take 8 fixed-seed samples at each corner. The array in the offset and INL rows is the schematic array, while the specification asks for the extracted one.
+The unit array is drawn in Magic and extracted with capacitance only, and every bench of signoff/rodvoiceadc.toml simulates that extracted array. The other blocks are simulated from their schematic netlists. The figures below come from `signoff run signoff/rodvoiceadc.toml` in `.ci/run` on a clean clone on 2026-12-23, at the typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, -40 C) and fast-hot (ff, 1.98 V, 85 C) corners. The worst value over the corners is given, and rows with mismatch take 8 fixed-seed samples at each corner.
 
-| Row | Limit | Worst (schematic) | At |
-|---|---|---|---|
-| Predictor tracks DC and a slow ramp (track_error_lsb) | at most 1.5 LSB | 0.53 LSB | every corner |
-| Integrator settling to 0.1%, wideband | at most 200 ns | 76.8 ns | tt |
-| Integrator phase margin, wideband | at least 60 deg | 81.7 deg | ss_cold |
-| CMFB loop phase margin, wideband | at least 45 deg | 94.5 deg | ff_hot |
-| Common-mode start-up from either rail | at most 10 cycles | 6 cycles | ff_hot |
-| Input-referred offset after auto-zero | at most 1.5 mV | 0.14 mV | ff_hot, sample 5 |
-| 6-bit DAC INL | at most 0.02 LSB | 0.0058 LSB | ff_hot, sample 5 |
-| Power, wideband, analog and logic gates | at most 0.7 mW | 0.248 mW | tt |
-| Comparator decision, 1 mV input | at most 3 ns | 0.82 ns | ss_cold |
-| Non-overlap gap | at least 2 ns | 2.13 ns | ff_hot |
-| LCLK capture edge after the comparator fires | at least 20 ns | 28.5 ns | ff_hot |
-| LCLK update edge after the capture edge | at least 20 ns | 28.3 ns | ff_hot |
-| LCLK update edge ahead of the end of phi1 | at least 100 ns | 159 ns | ss_cold |
+| Row | Limit | Worst | From | At |
+|---|---|---|---|---|
+| Predictor tracks DC and a slow ramp (track_error_lsb) | at most 1.5 LSB | 0.43 LSB at tt; ss_cold and ff_hot timed out | extracted array | tt |
+| Integrator settling to 0.1%, wideband | at most 200 ns | 149.1 ns | extracted array | ss_cold |
+| Integrator phase margin, wideband | at least 60 deg | 82.4 deg | schematic | ss_cold |
+| CMFB loop phase margin, wideband | at least 45 deg | 97.9 deg | schematic | ff_hot |
+| Common-mode start-up from either rail | at most 10 cycles | 7 cycles | extracted array | ff_hot |
+| Input-referred offset after auto-zero | at most 1.5 mV | 0.064 mV | extracted array | ff_hot, sample 7 |
+| 6-bit DAC INL | at most 0.02 LSB | 0.0034 LSB | extracted array | ff_hot, sample 2 |
+| Power, wideband, analog and logic gates | at most 0.7 mW | 0.431 mW | extracted array | tt |
+| Comparator decision, 1 mV input | at most 3 ns | 0.82 ns | schematic | ss_cold |
+| Non-overlap gap | at least 2 ns | 3.76 ns, and 2.98 ns at ff, 1.98 V, -40 C | schematic, on the extracted array | ff_hot |
+| LATCH after P2E | at least 0.5 ns | 1.04 ns | schematic, on the extracted array | ff_hot |
+| LCLK capture edge after the comparator fires | at least 20 ns | 28.5 ns | schematic, on the extracted array | ff_hot |
+| LCLK update edge after the capture edge | at least 20 ns | 28.3 ns | schematic, on the extracted array | ff_hot |
+| LCLK update edge ahead of the end of phi1 | at least 100 ns | 156.5 ns | schematic, on the extracted array | ss_cold |
+| Ci left after one overload reset | at most 0.1 LSB | 0.013 LSB | extracted array | tt |
+| Input switch on-resistance over VIN | at most 10 kOhm | 827 Ohm | schematic | ss_cold |
 
-SNDR, the worst harmonic, model agreement, PSRR, the logic's own bench and reset test, and the flow's slack are not measured yet, because the model, the logic benches and the flow are not built. signoff/pending lists them.
+The drawn array has its own configuration, signoff/unit_array.toml, which runs DRC (KLayout's deck and Magic's rules), LVS with Magic and netgen, and the INL of the extracted array alone against the design target of 0.004 LSB (worst 0.0034 LSB, 8 samples at each corner). Its planted fault, a metal4 window that leaves a bottom-plate contact unshielded from the next unit's top plate, raises that INL to 0.0149 LSB.
 
-The plot shows the whole converter at tt (schematic, `make run`): PRED acquires x = -27.7 LSB from reset, holds it, and follows a ramp of 0.1 LSB per cycle through zero.
+![Unit array layout](doc/plots/unit_array.png)
+
+SNDR, the worst harmonic, model agreement, PSRR, the logic's own bench and reset test, and the flow's slack are not measured yet, because the model, the logic benches and the flow are not built. signoff/pending lists them, and lists the track row, because the record at ss_cold and ff_hot ran past the bench's 40-minute time-out (cycles 191 and 231 of 245 reached). doc/crossings.md holds the block benches at the crossings of the specification's ranges, from runs of `make crossings` made while the clock generator and the Ci reset were being changed, so its first two crossings partly ran on the earlier clkgen.
+
+The plot shows the whole converter at tt from the first cut (schematic, 4 um unit, `make run`): PRED acquires x = -27.7 LSB from reset, holds it, and follows a ramp of 0.1 LSB per cycle through zero.
 
 ![Whole converter at tt](doc/plots/track_tt.png)
 
-The track bench (245 cycles of the whole converter with the predictor in d_cosim) takes about 5.1 s of wall time per simulated cycle on one core, at each of the three corners (1,244 to 1,265 s for the record in that run, with the other benches sharing the 8 cores). It runs at reltol 1e-3 with the KLU solver. The power bench (50 cycles, the predictor as kit gates) takes about 4 s a cycle. The whole `.ci/run` took 29 and 31 minutes on 8 cores in two clean-clone runs.
+The track bench (245 cycles of the whole converter with the predictor in d_cosim) took 39 minutes at tt in the CI run above, about 9.5 s of wall time per simulated cycle on one core with the other benches sharing the 8 cores, against 5.1 s before the unit grew and the array was drawn. It runs at reltol 1e-3 with the KLU solver, which gave the same PRED codes as 1e-4 over 61 cycles (see the design notes). The first clean-clone `.ci/run` of this design took about 55 minutes on 8 cores (from 06:13 until it ended, between 07:04 and 07:09), with three crossing runs sharing the cores for its second half. It ended SIGNOFF FAIL on the two track time-outs and so never reached signoff/unit_array.toml. With the track row listed in signoff/pending a second clean-clone run was started, and its time is not recorded here. Both are far over the 30 minutes that CI aims at, because of the track bench.
 
 ## Sign-off
 
-The project is judged by `signoff`, the sign-off tool of this machine, which runs every bench of signoff/rodvoiceadc.toml at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch samples where matching matters, and holds each figure to the specification's locked limits in signoff/rodvoiceadc.limits.toml. Only a last line of SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN: every row that is not met, and every part of the specification not yet built, is listed in signoff/pending with its figure or reason, and `make test` prints that list.
+The project is judged by `signoff`, the sign-off tool of this machine, which runs every bench of signoff/rodvoiceadc.toml at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch samples where matching matters, and holds each figure to the specification's locked limits in signoff/rodvoiceadc.limits.toml. It also runs signoff/unit_array.toml, which judges the drawn array as a block of its own (DRC, LVS, extraction and its INL row). Only a last line of SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN: every row that is not met, and every part of the specification not yet built, is listed in signoff/pending with its figure or reason, and `make test` prints that list.
 
 ## Use
 
@@ -109,4 +116,4 @@ The build needs ngspice, xschem, Icarus Verilog, Yosys, Magic, netgen, KLayout, 
     make test    # netlists, logic, unit tests, then signoff run on each configuration
     make run     # the whole converter at typical, and build/track_tt.png from its record
 
-Both `make run` and `.ci/run` install the Debian packages they use (tcllib, patch, python3-matplotlib and the like) with tools/install_packages.sh, and `.ci/run` then calls `make test`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md. `make layout-plot` renders doc/plots/unit_array.png from the built GDS.
+Both `make run` and `.ci/run` install the Debian packages they use (tcllib, patch, python3-matplotlib and the like) with tools/install_packages.sh, and `.ci/run` then calls `make test`. `make crossings` runs each block's benches (all but the whole-converter and logic ones) at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md. `make layout-plot` renders doc/plots/unit_array.png from the built GDS.
