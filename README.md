@@ -76,7 +76,7 @@ The unit array is drawn in Magic and extracted with capacitance only, and every 
 
 | Row | Limit | Worst | From | At |
 |---|---|---|---|---|
-| Predictor tracks DC and a slow ramp (track_error_lsb) | at most 1.5 LSB | 0.43 LSB at tt; ss_cold and ff_hot timed out | extracted array | tt |
+| Predictor tracks DC and a slow ramp (track_error_lsb) | at most 1.5 LSB | 0.97 LSB | extracted array | ss_cold |
 | Integrator settling to 0.1%, wideband | at most 200 ns | 149.1 ns | extracted array | ss_cold |
 | Integrator phase margin, wideband | at least 60 deg | 82.4 deg | schematic | ss_cold |
 | CMFB loop phase margin, wideband | at least 45 deg | 97.9 deg | schematic | ff_hot |
@@ -97,13 +97,13 @@ The drawn array has its own configuration, signoff/unit_array.toml, which runs D
 
 ![Unit array layout](doc/plots/unit_array.png)
 
-SNDR, the worst harmonic, model agreement, PSRR, the logic's own bench and reset test, and the flow's slack are not measured yet, because the model, the logic benches and the flow are not built. signoff/pending lists them, and lists the track row, because the record at ss_cold and ff_hot ran past the bench's 40-minute time-out (cycles 191 and 231 of 245 reached). doc/crossings.md holds the block benches at the crossings of the specification's ranges, from runs of `make crossings` made while the clock generator and the Ci reset were being changed, so its first two crossings partly ran on the earlier clkgen.
+SNDR, the worst harmonic, model agreement, PSRR, the logic's own bench and reset test, and the flow's slack are not measured yet, because the model, the logic benches and the flow are not built. signoff/pending lists them. doc/crossings.md holds the block benches at the crossings of the specification's ranges, from runs of `make crossings` made while the clock generator and the Ci reset were being changed, so its first two crossings partly ran on the earlier clkgen.
 
 The plot shows the whole converter at tt from the first cut (schematic, 4 um unit, `make run`): PRED acquires x = -27.7 LSB from reset, holds it, and follows a ramp of 0.1 LSB per cycle through zero.
 
 ![Whole converter at tt](doc/plots/track_tt.png)
 
-The track bench (245 cycles of the whole converter with the predictor in d_cosim) took 39 minutes at tt in the CI run above, about 9.5 s of wall time per simulated cycle on one core with the other benches sharing the 8 cores, against 5.1 s before the unit grew and the array was drawn. It runs at reltol 1e-3 with the KLU solver, which gave the same PRED codes as 1e-4 over 61 cycles (see the design notes). The first clean-clone `.ci/run` of this design took about 55 minutes on 8 cores (from 06:13 until it ended, between 07:04 and 07:09), with three crossing runs sharing the cores for its second half. It ended SIGNOFF FAIL on the two track time-outs and so never reached signoff/unit_array.toml. With the track row listed in signoff/pending a second clean-clone run was started, and its time is not recorded here. Both are far over the 30 minutes that CI aims at, because of the track bench.
+The track bench (245 cycles of the whole converter with the predictor in d_cosim) runs at reltol 1e-3 with the KLU solver, which gave the same PRED codes as 1e-4 over 61 cycles (see the design notes). The track figure above comes from the second clean-clone `.ci/run` of 2026-12-23, where the record took 30 to 32 minutes at each corner, about 7.5 s of wall time per simulated cycle, against 5.1 s before the unit grew and the array was drawn. The other figures come from the first run, on the same design. In that first run, with three crossing runs sharing the 8 cores for its second half, the record took 39 minutes at tt and ran past the bench's 40-minute time-out at ss_cold and ff_hot, so that run ended SIGNOFF FAIL after about 55 minutes. The second run listed the track row in signoff/pending, and signoff then failed it because the row passed (the row is now removed). Its rodvoiceadc configuration took about 42 minutes from the start of `.ci/run` to the end of the faults, and signoff/unit_array.toml did not run in it, so no full green `.ci/run` of this design is recorded yet. Both runs are over the 30 minutes that CI aims at, because of the track bench.
 
 ## Sign-off
 

@@ -65,6 +65,6 @@ The same bench showed LATCH rising 0.25 to 0.34 ns before P2E had fallen, at eve
 
 After an overload the plates of each Ci meet between about 0.6 and 1.1 V, where at ss_cold only one device of the 1 um NMOS and 2 um PMOS reset gate conducts, close to its threshold. On the ci_reset bench (Ci wound up rail to rail, two overload cycles, then one CIRST pulse) the old gate left 19.6 LSB of a 69 LSB windup at ss_cold. The gates are now 16 um NMOS and 48 um PMOS, eight fingers each, and RLCD's length went from 40 to 16 um, which widens CIRST at ss_cold from 28.4 to 37.6 ns without moving the capture, spacing or margin edges. One pulse leaves 0.0134 LSB at tt, 0.0104 at ss_cold and 0.0126 at ff_hot (schematic, `signoff sim signoff/rodvoiceadc.toml ci_reset`). The residual hardly depends on the pulse width, so it is probably the charge that the wide gates inject as they open, which was not tested.
 
-## The whole-converter run doubled in length
+## The whole-converter run grew longer
 
-In the clean-clone CI run of the resized and drawn design the track bench took 39 minutes at tt, about 9.5 s a simulated cycle against 5.1 s before, and at ss_cold and ff_hot it had reached cycles 191 and 231 of 245 when the bench's 40-minute time-out ended it. A 40-cycle piece at tt took 354 s with everything in, 339 s with the schematic array instead of the extracted one, 340 s with the old Ci reset gates and 303 s with the old clkgen (scratch configurations outside CI, one run each with seven runs sharing the eight cores, so the times are rough). The new clkgen accounts for about 15% and the array and the reset gates for about 4% each, which leaves most of the slowdown to the larger unit and OTA, not yet separated. The row stays open in signoff/pending until the record's idle stretches are shortened and the cause is found.
+In the first clean-clone CI run of the resized and drawn design the track bench took 39 minutes at tt, about 9.5 s a simulated cycle against 5.1 s before, and at ss_cold and ff_hot it had reached cycles 191 and 231 of 245 when the bench's 40-minute time-out ended it. Three crossing runs shared the eight cores for half of that run. In a second clean-clone run without them the record took 30 to 32 minutes at each corner (about 7.5 s a cycle) and met the row, 0.97 LSB worst at ss_cold. A 40-cycle piece at tt took 354 s with everything in, 339 s with the schematic array instead of the extracted one, 340 s with the old Ci reset gates and 303 s with the old clkgen (scratch configurations outside CI, one run each with seven runs sharing the eight cores, so the times are rough). The new clkgen accounts for about 15% and the array and the reset gates for about 4% each, which leaves the rest to the larger unit and OTA, not yet separated. The record runs close to its 40-minute time-out, so its idle stretches are to be shortened.
