@@ -103,7 +103,7 @@ The plot shows the whole converter at tt from the first cut (schematic, 4 um uni
 
 ![Whole converter at tt](doc/plots/track_tt.png)
 
-The track bench (245 cycles of the whole converter with the predictor in d_cosim) runs at reltol 1e-3 with the KLU solver, which gave the same PRED codes as 1e-4 over 61 cycles (see the design notes). The track figure above comes from the second clean-clone `.ci/run` of 2026-12-23, where the record took 30 to 32 minutes at each corner, about 7.5 s of wall time per simulated cycle, against 5.1 s before the unit grew and the array was drawn. The other figures come from the first run, on the same design. In that first run, with three crossing runs sharing the 8 cores for its second half, the record took 39 minutes at tt and ran past the bench's 40-minute time-out at ss_cold and ff_hot, so that run ended SIGNOFF FAIL after about 55 minutes. The second run listed the track row in signoff/pending, and signoff then failed it because the row passed (the row is now removed). Its rodvoiceadc configuration took about 42 minutes from the start of `.ci/run` to the end of the faults, and signoff/unit_array.toml did not run in it, so no full green `.ci/run` of this design is recorded yet. Both runs are over the 30 minutes that CI aims at, because of the track bench.
+The track bench (245 cycles of the whole converter with the predictor in d_cosim) runs at reltol 1e-3 with the KLU solver, which gave the same PRED codes as 1e-4 over 61 cycles (see the design notes). The track figure above comes from the second clean-clone `.ci/run` of 2026-12-23, where the record took 30 to 32 minutes at each corner, about 7.5 s of wall time per simulated cycle, against 5.1 s before the unit grew and the array was drawn. The other figures come from the first run, on the same design. In that first run, with three crossing runs sharing the 8 cores for its second half, the record took 39 minutes at tt and ran past the bench's 40-minute time-out at ss_cold and ff_hot, so that run ended SIGNOFF FAIL after about 55 minutes. The second run listed the track row in signoff/pending, and signoff then failed it because the row passed (the row is now removed). It took 44 minutes from the start of `.ci/run` to the end of the rodvoiceadc faults, and signoff/unit_array.toml did not run in it. Run afterwards with `signoff run signoff/unit_array.toml` in the same clone, it ended SIGNOFF PASS in 14 s. No whole `.ci/run` of this design has ended SIGNOFF OPEN yet. Both runs are over the 30 minutes that CI aims at, because of the track bench.
 
 ## Sign-off
 
