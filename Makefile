@@ -42,9 +42,10 @@ build: netlists logic
 unit-test:
 	tclsh tests/test_track_error.tcl
 
+# every configuration runs even after one fails, and any failure fails the target
 signoff: build
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: build unit-test signoff
 

@@ -1,8 +1,10 @@
 * ci_reset: Ci charge left after one overload reset pulse, wideband
 
-.include $ROOT/spice/integrator.spice
-.include $ROOT/spice/frontend.spice
+.include $ROOT/benches/include/frontend_clocked.spice
 .include $ROOT/benches/include/predictor_gates.spice
+
+* the predictor's gates load LCLK and DEC; their outputs are left open
+Xlogic lclk dec rst_n nc_dout nc_pol nc_mag0 nc_mag1 nc_mag2 nc_mag3 nc_mag4 nc_ovl vdd 0 predictor_gates
 
 * CLK starts high and falls at tclk/4. Two phi2 of overload precede the phi1
 * from 875 ns, in which CIRST fires.
@@ -14,50 +16,20 @@
 .csparam t12 = {t12}
 .csparam lsb_vd = {lsb_vd}
 
-* supplies and references
-Vdd vdd 0 {vdd}
-Vrefp vrefp 0 {vrefp}
-Vrefn vrefn 0 {vrefn}
-Ibias vdd ibias {ibias}
-Vspeed speed 0 {vdd}
-
 * clock with real edges; RST_N stays high, since it would also short Ci
 Vclk clk_src 0 pulse({vdd} 0 {tclk/4} 2n 2n {tclk/2 - 2n} {tclk})
-Rclk clk_src clk 50
 Vrst rst_src 0 {vdd}
-Rrst rst_src rst_n 50
 
 * VIN at VREFN with code +31 and DOUT = 1 puts -64 LSB into the integrator each
 * phi2, as a full-scale step does before the predictor catches up
 Vin vin_src 0 {vrefn}
-Rin vin_src vin 1k
-
-Vdx dx_src 0 {vdd}
-Xbdx dx_src 0 0 vdd vdd dx sky130_fd_sc_hd__buf_2
-Xidx dx 0 0 vdd vdd dxb sky130_fd_sc_hd__inv_2
-Vpol pol_src 0 0
-Xbpol pol_src 0 0 vdd vdd pol sky130_fd_sc_hd__buf_2
-Xipol pol 0 0 vdd vdd polb sky130_fd_sc_hd__inv_2
-Vmag0 mag0_src 0 {vdd}
-Xbmag0 mag0_src 0 0 vdd vdd mag0 sky130_fd_sc_hd__buf_2
-Vmag mag_src 0 {vdd}
-Xbmag mag_src 0 0 vdd vdd mag_high sky130_fd_sc_hd__buf_2
+.param dx_level = {vdd}
+.param pol_level = 0
+.param mag0_level = {vdd}
+.param magh_level = {vdd}
 
 * OVL rises in the second phi2, so only the phi1 after it sees CIRST
 Vovl ovl_src 0 pwl(0 0 {3*tclk/2} 0 {3*tclk/2 + 2n} {vdd})
-Xbovl ovl_src 0 0 vdd vdd ovl sky130_fd_sc_hd__buf_2
-
-Xclk clk rst_n ovl p1 p1b p1e p1eb p2 p2b p2e p2eb latch lclk cirst cirstb rst rstb vdd 0 clkgen
-Xfe vin vrefp vrefn outp outn p1 p1b p1e p1eb p2 p2b p2e p2eb cirst cirstb rst rstb
-+ pol polb dx dxb mag0 mag_high mag_high mag_high mag_high ibias speed vdd 0 frontend
-Xcmp outn outp latch rstb dec decb vdd 0 comparator
-
-* the predictor's gates load LCLK and DEC; their outputs are left open
-Xlogic lclk dec rst_n nc_dout nc_pol nc_mag0 nc_mag1 nc_mag2 nc_mag3 nc_mag4 nc_ovl vdd 0 predictor_gates
-
-* estimated wire loads of the macro
-Cwp2 p2 0 60f
-Cwdec dec 0 10f
 
 * Ci starts wound up from rail to rail on each side, and two overload cycles
 * then settle it where the OTA and the summing nodes clip at this corner.

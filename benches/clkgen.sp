@@ -1,8 +1,10 @@
 * clkgen: phase gaps, LATCH and logic clock timing on the front end, comparator and logic, wideband
 
-.include $ROOT/spice/integrator.spice
-.include $ROOT/spice/frontend.spice
+.include $ROOT/benches/include/frontend_clocked.spice
 .include $ROOT/benches/include/predictor_gates.spice
+
+* the predictor's gates load LCLK and DEC; their outputs are left open
+Xlogic lclk dec rst_n nc_dout nc_pol nc_mag0 nc_mag1 nc_mag2 nc_mag3 nc_mag4 nc_ovl vdd 0 predictor_gates
 
 * CLK rises at k*tclk + tclk/4. Cycle 2 is measured: phi1 from 1125 ns, phi2 from 1375 ns.
 .param tclk = 500n
@@ -13,49 +15,19 @@
 .csparam t21 = {t21}
 .csparam t12 = {t12}
 
-* supplies and references
-Vdd vdd 0 {vdd}
-Vrefp vrefp 0 {vrefp}
-Vrefn vrefn 0 {vrefn}
-Ibias vdd ibias {ibias}
-Vspeed speed 0 {vdd}
-
 * clock and reset with real edges
 Vclk clk_src 0 pulse(0 {vdd} {tclk/4} 2n 2n {tclk/2 - 2n} {tclk})
-Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 {trel} 0 {trel + 2n} {vdd})
-Rrst rst_src rst_n 50
-
 Vin vin_src 0 {vcm}
-Rin vin_src vin 1k
 
 * code -1 with DOUT held at 1, so the state stays put
-Vdx dx_src 0 {vdd}
-Xbdx dx_src 0 0 vdd vdd dx sky130_fd_sc_hd__buf_2
-Xidx dx 0 0 vdd vdd dxb sky130_fd_sc_hd__inv_2
-Vpol pol_src 0 {vdd}
-Xbpol pol_src 0 0 vdd vdd pol sky130_fd_sc_hd__buf_2
-Xipol pol 0 0 vdd vdd polb sky130_fd_sc_hd__inv_2
-Vmag0 mag0_src 0 {vdd}
-Xbmag0 mag0_src 0 0 vdd vdd mag0 sky130_fd_sc_hd__buf_2
-Vmag mag_src 0 0
-Xbmag mag_src 0 0 vdd vdd mag_low sky130_fd_sc_hd__buf_2
+.param dx_level = {vdd}
+.param pol_level = {vdd}
+.param mag0_level = {vdd}
+.param magh_level = 0
 
 * overload held, so CIRST fires in every phi1
 Vovl ovl_src 0 {vdd}
-Xbovl ovl_src 0 0 vdd vdd ovl sky130_fd_sc_hd__buf_2
-
-Xclk clk rst_n ovl p1 p1b p1e p1eb p2 p2b p2e p2eb latch lclk cirst cirstb rst rstb vdd 0 clkgen
-Xfe vin vrefp vrefn outp outn p1 p1b p1e p1eb p2 p2b p2e p2eb cirst cirstb rst rstb
-+ pol polb dx dxb mag0 mag_low mag_low mag_low mag_low ibias speed vdd 0 frontend
-Xcmp outn outp latch rstb dec decb vdd 0 comparator
-
-* the predictor's gates load LCLK and DEC; their outputs are left open
-Xlogic lclk dec rst_n nc_dout nc_pol nc_mag0 nc_mag1 nc_mag2 nc_mag3 nc_mag4 nc_ovl vdd 0 predictor_gates
-
-* estimated wire loads of the macro
-Cwp2 p2 0 60f
-Cwdec dec 0 10f
 
 .tran 0.1n {3*tclk - 50n}
 

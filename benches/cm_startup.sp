@@ -1,7 +1,6 @@
 * common-mode start-up from each rail through reset, front end and clock generator, wideband
 
-.include $ROOT/spice/integrator.spice
-.include $ROOT/spice/frontend.spice
+.include $ROOT/benches/include/frontend_clocked.spice
 
 * CLK rises at k*tclk + tclk/4, and phi2 of cycle k ends at (k+1)*tclk + tclk/4.
 * RST_N is released in phi1 of cycle 20, as in the whole-converter benches.
@@ -17,43 +16,18 @@
 .csparam tstop = {tstop}
 .csparam vdd_level = {vdd}
 
-* supplies and references
-Vdd vdd 0 {vdd}
-Vrefp vrefp 0 {vrefp}
-Vrefn vrefn 0 {vrefn}
-Ibias vdd ibias {ibias}
-Vspeed speed 0 {vdd}
-
 * clock and reset with real edges
 Vclk clk_src 0 pulse(0 {vdd} {tclk/4} 2n 2n {tclk/2 - 2n} {tclk})
-Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 {trel} 0 {trel + 2n} {vdd})
-Rrst rst_src rst_n 50
-
 Vin vin_src 0 {vcm}
-Rin vin_src vin 1k
 
 * Code -1 with DOUT held at 1 cancels the stabilizing unit, so the
 * differential state stays near zero while the common mode settles.
-Vdx dx_src 0 {vdd}
-Xbdx dx_src 0 0 vdd vdd dx sky130_fd_sc_hd__buf_2
-Xidx dx 0 0 vdd vdd dxb sky130_fd_sc_hd__inv_2
-Vpol pol_src 0 {vdd}
-Xbpol pol_src 0 0 vdd vdd pol sky130_fd_sc_hd__buf_2
-Xipol pol 0 0 vdd vdd polb sky130_fd_sc_hd__inv_2
-Vmag0 mag0_src 0 {vdd}
-Xbmag0 mag0_src 0 0 vdd vdd mag0 sky130_fd_sc_hd__buf_2
-Vmag mag_src 0 0
-Xbmag mag_src 0 0 vdd vdd mag_low sky130_fd_sc_hd__buf_2
-
-Xclk clk rst_n 0 p1 p1b p1e p1eb p2 p2b p2e p2eb latch lclk cirst cirstb rst rstb vdd 0 clkgen
-Xfe vin vrefp vrefn outp outn p1 p1b p1e p1eb p2 p2b p2e p2eb cirst cirstb rst rstb
-+ pol polb dx dxb mag0 mag_low mag_low mag_low mag_low ibias speed vdd 0 frontend
-Xcmp outn outp latch rstb dec decb vdd 0 comparator
-
-* estimated wire loads of the macro
-Cwp2 p2 0 60f
-Cwdec dec 0 10f
+.param dx_level = {vdd}
+.param pol_level = {vdd}
+.param mag0_level = {vdd}
+.param magh_level = 0
+Vovl ovl_src 0 0
 
 * OTA outputs, CMFB control and CMFB capacitor plates at one rail
 .ic v(outp)={vstart} v(outn)={vstart} v(xfe.xint.cmfb)={vstart}

@@ -402,6 +402,22 @@ proc setting {config run key} {
     fail "the corner [dict get $run corner] is not in [dict get $run config]"
 }
 
+# A section of the report: its heading, then a table of the rows, or the
+# sentence for none
+proc table_section {title empty header rows} {
+    upvar #0 lines lines
+    lappend lines "" "## $title" ""
+    if {![llength $rows]} {
+        lappend lines $empty
+        return
+    }
+    lappend lines "| [join $header { | }] |"
+    lappend lines "|[string repeat ---| [llength $header]]"
+    foreach row $rows {
+        lappend lines "| [join $row { | }] |"
+    }
+}
+
 set sampled_text ""
 if {[dict size $sampled]} {
     set parts [lmap {bench count} $sampled {string cat "$count for $bench"}]
@@ -449,35 +465,21 @@ foreach name $row_order {
     lappend lines "| $name$stretch | [lindex [split [dict get $row figure] .] 0] | $netlist | [limit_text $row] | [join $entries { | }] |"
 }
 
-lappend lines ""
-lappend lines "## Misses"
-lappend lines ""
-if {![llength $misses]} {
-    lappend lines "Every row met its limit at every crossing."
-} else {
-    lappend lines "| Crossing | Row | Value | Limit | Where |"
-    lappend lines "|---|---|---|---|---|"
-    foreach miss $misses {
-        lassign $miss crossing bench name value where
-        set row [dict get $rows $name]
-        set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
-        lappend lines "| $crossing | $name | [show $value]$unit | [limit_text $row] | $where |"
-    }
+set miss_rows {}
+foreach miss $misses {
+    lassign $miss crossing bench name value where
+    set row [dict get $rows $name]
+    set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
+    lappend miss_rows [list $crossing $name "[show $value]$unit" [limit_text $row] $where]
 }
+table_section Misses "Every row met its limit at every crossing." {Crossing Row Value Limit Where} $miss_rows
 
-lappend lines ""
-lappend lines "## Runs without a figure"
-lappend lines ""
-if {![llength $failures]} {
-    lappend lines "Every run gave a figure for each of its rows."
-} else {
-    lappend lines "| Crossing | Bench | Row | Cause |"
-    lappend lines "|---|---|---|---|"
-    foreach failure $failures {
-        lassign $failure crossing bench name reason
-        lappend lines "| $crossing | $bench | $name | [string map {| \\|} $reason] |"
-    }
+set failure_rows {}
+foreach failure $failures {
+    lassign $failure crossing bench name reason
+    lappend failure_rows [list $crossing $bench $name [string map {| \\|} $reason]]
 }
+table_section "Runs without a figure" "Every run gave a figure for each of its rows." {Crossing Bench Row Cause} $failure_rows
 
 lappend lines ""
 lappend lines "## Figures without a row"
