@@ -216,21 +216,19 @@ test windows-high-alone {the high level alone} -body {
     figure track_error_lsb --data $low_first --window 60:95
 } -result 0.4500
 
-test windows-worst-second {worst in the second window} -body {
-    figure track_error_lsb --data $low_first --window 10:45 --window 60:95
-} -result 0.4500
-
-test windows-worst-second-reversed {worst in the second window, windows given the other way round} -body {
-    figure track_error_lsb --data $low_first --window 60:95 --window 10:45
-} -result 0.4500
-
-test windows-worst-first {worst in the first window} -body {
-    figure track_error_lsb --data $high_first --window 10:45 --window 60:95
-} -result 0.4500
-
-test windows-worst-first-reversed {worst in the first window, windows given the other way round} -body {
-    figure track_error_lsb --data $high_first --window 60:95 --window 10:45
-} -result 0.4500
+# The worst of two windows, in either window and given in either order
+foreach {name about record windows} {
+    windows-worst-second {worst in the second window} low_first {10:45 60:95}
+    windows-worst-second-reversed {worst in the second window, windows given the other way round} low_first {60:95 10:45}
+    windows-worst-first {worst in the first window} high_first {10:45 60:95}
+    windows-worst-first-reversed {worst in the first window, windows given the other way round} high_first {60:95 10:45}
+} {
+    set arguments [list --data [set $record]]
+    foreach window $windows {
+        lappend arguments --window $window
+    }
+    test $name $about -body [list figure track_error_lsb {*}$arguments] -result 0.4500
+}
 
 test windows-worst-cycle {the worst cycle lies in the high window} -body {
     set cycle [dict get [figures --data $high_first --window 60:95 --window 10:45] worst_cycle]
