@@ -24,16 +24,16 @@ Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 {20*tclk + tclk/2} 0 {20*tclk + tclk/2 + 2n} {vdd})
 Rrst rst_src rst_n 50
 
-* VIN program in LSB: x = -27.7 from reset to cycle 100, to -5 by cycle 133,
-* held to cycle 143, then +0.1 LSB per cycle for 100 cycles through zero.
-* The record takes VIN at the source, ahead of the 1 kOhm, because the pin
-* carries the sampling switches' kickback.
+* VIN program in LSB: x = -27.7 from reset to cycle 76 (acquired by cycle 51),
+* to -5 by cycle 109 at 0.69 LSB a cycle, held to cycle 115, then +0.1 LSB per
+* cycle for 100 cycles through zero. The record takes VIN at the source, ahead
+* of the 1 kOhm, because the pin carries the sampling switches' kickback.
 Vin vin 0 pwl(
 + 0 {vcm - 27.7*lsb}
-+ {100*tclk} {vcm - 27.7*lsb}
-+ {133*tclk} {vcm - 5*lsb}
-+ {143*tclk} {vcm - 5*lsb}
-+ {243*tclk} {vcm + 5*lsb} )
++ {76*tclk} {vcm - 27.7*lsb}
++ {109*tclk} {vcm - 5*lsb}
++ {115*tclk} {vcm - 5*lsb}
++ {215*tclk} {vcm + 5*lsb} )
 Rin vin vin_pin 1k
 
 * PRED[5:0] = {pol, mag} on nets pred5 .. pred0
@@ -49,7 +49,7 @@ Xlogic lclk_l dec_l rst_n dout pred5 pred0 pred1 pred2 pred3 pred4 ovl vdd 0 pre
 * with KLU, which is more than twice as fast as 1e-4.
 .option reltol=1e-3 klu
 
-.tran 10n {245*tclk}
+.tran 10n {217*tclk}
 
 .control
 save vin vrefp vrefn pred5 pred4 pred3 pred2 pred1 pred0
