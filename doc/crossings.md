@@ -21,13 +21,13 @@ Each cell holds the worst value of the row at that crossing.
 
 | Row | Bench | Netlist | Limit | ss_cold_1v98 | ff_cold_1v62 | ff_cold_1v98 | ff_hot_1v62 | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|---|---|---|
-| offset | offset | schematic | at most 1.5 mV | 0.04965 | 0.0518 | 0.05172 | 0.4716 | 0.05216 | 0.04866 |
+| offset | offset | schematic | at most 1.5 mV | 0.05053 | 0.0535 | 0.05269 | 0.4716 | 0.05216 | 0.04866 |
 | dac_inl | dac_inl | configured | at most 0.02 LSB | 0.003334 | 0.003417 | 0.003417 | 0.003417 | 0.003417 | 0.003334 |
 | dac_sign | dac_sign | schematic | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | input_switch_ron | input_switch | schematic | at most 10000 ohm | 262.8 | 294.9 | 164.6 | 272.4 | 826.8 | 184.9 |
-| integrator_settling | settling | schematic | at most 200 ns | 133.5 | 99.67 | 102.4 | 131.4 | 116.9 | 167.3 |
-| integrator_pm | stability | schematic | at least 60 deg | 87.2 | 86.11 | 86.86 | 86.16 | 81.35 | 87.18 |
-| cm_loop_pm | stability | schematic | at least 45 deg | 107 | 110.1 | 97.72 | 104.5 | 127.4 | 99.41 |
+| integrator_settling | settling | schematic | at most 200 ns | 134 | 100.1 | 102.4 | 131.4 | 116.9 | 167.3 |
+| integrator_pm | stability | schematic | at least 60 deg | 87.11 | 85.98 | 86.86 | 86.16 | 81.35 | 87.18 |
+| cm_loop_pm | stability | schematic | at least 45 deg | 106.8 | 109.9 | 97.72 | 104.5 | 127.4 | 99.41 |
 | cm_startup_from_vdd | cm_startup | schematic | at most 10 cycles | 8 | 7 | 5 | 8 | 5 | 7 |
 | cm_startup_from_vss | cm_startup | schematic | at most 10 cycles | 8 | 7 | 5 | 8 | 5 | 7 |
 | ci_residual | ci_reset | schematic | at most 0.1 LSB | 0.006996 | 0.01593 | 0.01434 | 0.001766 | 0.01249 | 0.01129 |
@@ -54,7 +54,7 @@ The benches print these beside their rows. They are not judged here.
 
 | Bench | Figure | ss_cold_1v98 | ff_cold_1v62 | ff_cold_1v98 | ff_hot_1v62 | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|---|
-| offset | step_mv | 48.63 to 48.67 | 49.2 to 49.24 | 49.21 to 49.24 | 49.2 to 49.23 | 49.21 to 49.24 | 48.63 to 48.67 |
+| offset | step_mv | 48.64 to 48.67 | 49.2 to 49.24 | 49.21 to 49.25 | 49.2 to 49.23 | 49.21 to 49.24 | 48.63 to 48.67 |
 | dac_inl | bit0_err_pct | -0.1147 to -0.05836 | -0.1164 to -0.05896 | -0.1164 to -0.05896 | -0.1164 to -0.05896 | -0.1164 to -0.05896 | -0.1147 to -0.05836 |
 | dac_inl | bit1_err_pct | 0.02513 to 0.02942 | 0.02555 to 0.02994 | 0.02555 to 0.02994 | 0.02555 to 0.02994 | 0.02555 to 0.02994 | 0.02513 to 0.02942 |
 | dac_inl | bit2_err_pct | -0.03639 to -0.0105 | -0.03691 to -0.01063 | -0.03691 to -0.01063 | -0.03691 to -0.01063 | -0.03691 to -0.01063 | -0.03639 to -0.0105 |
@@ -71,12 +71,12 @@ The benches print these beside their rows. They are not judged here.
 | input_switch | input_switch_ron_vrefn_ohm | 46.72 | 44.72 | 41.24 | 60.5 | 51.86 | 54.27 |
 | input_switch | input_switch_ron_vrefp_ohm | 181.3 | 138.2 | 140.7 | 173 | 173.3 | 175.2 |
 | settling | step_mv | 48.59 | 49.16 | 49.17 | 48.25 | 49.17 | 48.62 |
-| stability | dm_ugf_mhz | 13.32 | 16.05 | 16.95 | 12.34 | 15.32 | 10.45 |
-| stability | cm_ugf_mhz | 9.701 | 10.94 | 10.47 | 8.64 | 164.7 | 7.885 |
-| cm_startup | cm_final_vdd_mv | 1030 | 836.5 | 1027 | 830.7 | 843.6 | 1021 |
-| cm_startup | cm_first_vdd_mv | 896.2 | 894.7 | 1013 | 930.5 | 828.9 | 1067 |
-| cm_startup | cm_final_vss_mv | 1030 | 836.5 | 1027 | 830.6 | 843.6 | 1021 |
-| cm_startup | cm_first_vss_mv | 896.2 | 894.7 | 1013 | 930.5 | 828.8 | 1066 |
+| stability | dm_ugf_mhz | 13.23 | 15.92 | 16.95 | 12.34 | 15.32 | 10.45 |
+| stability | cm_ugf_mhz | 9.647 | 10.87 | 10.47 | 8.64 | 164.7 | 7.885 |
+| cm_startup | cm_final_vdd_mv | 1030 | 836.5 | 1027 | 830.6 | 843.6 | 1021 |
+| cm_startup | cm_first_vdd_mv | 896.2 | 894.6 | 1013 | 930.6 | 828.9 | 1067 |
+| cm_startup | cm_final_vss_mv | 1030 | 836.5 | 1027 | 830.7 | 843.6 | 1021 |
+| cm_startup | cm_first_vss_mv | 896.2 | 894.6 | 1013 | 930.7 | 828.9 | 1066 |
 | ci_reset | ci_windup_lsb | 49.3 | 53.77 | 43.74 | 42.24 | 68.16 | 66.2 |
 | ci_reset | cirst_width_ns | 36.87 | 23.4 | 24.17 | 22.66 | 22.88 | 39.5 |
 | clkgen | gap_phi2_phi1_ns | 3.722 to 4.764 | 4.962 | 2.981 | 4.962 to 5.392 | 6.301 to 6.871 | 2.98 to 3.758 |
@@ -90,4 +90,4 @@ The benches print these beside their rows. They are not judged here.
 
 ## Run time
 
-The 60 runs took 127 minutes of wall time, 2 at a time, with one ngspice thread each.
+The 60 runs took 42 minutes of wall time, 7 at a time, with one ngspice thread each.
