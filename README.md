@@ -97,7 +97,7 @@ The drawn array has its own configuration, signoff/unit_array.toml, which runs D
 
 ![Unit array layout](doc/plots/unit_array.png)
 
-SNDR, the worst harmonic, model agreement, PSRR, the logic's own bench and reset test, and the flow's slack are not measured yet, because the model, the logic benches and the flow are not built. signoff/pending lists them. doc/crossings.md holds the block benches at the crossings of the specification's ranges, from one run of `make crossings CROSSINGS_JOBS=7` on 2026-12-23 on this design (60 runs in 42 minutes, schematic blocks with the extracted array where signoff names it). Every row met its limit at every crossing. Two figures there stand out and were not traced: the offset bench reads 0.47 mV at ff, 1.62 V, 85 C in both samples, against about 0.05 mV at every other crossing, and its integrator state there falls by about 7 mV over the 8 judged cycles, which points at leakage from the OTA's gain at that crossing rather than at an offset; and the stability bench prints a common-mode unity-gain frequency of 164.7 MHz at ss with low resistors and capacitors, against 8 to 11 MHz elsewhere, with a phase margin of 127 degrees. No row judges either.
+SNDR, the worst harmonic, model agreement, PSRR, the logic's own bench and reset test, and the flow's slack are not measured yet, because the model, the logic benches and the flow are not built. signoff/pending lists them. doc/crossings.md holds the block benches at the crossings of the specification's ranges, from one run of `make crossings CROSSINGS_JOBS=7` on 2026-12-23 on this design (60 runs in 42 minutes, schematic blocks with the extracted array where signoff names it). Every row met its limit at every crossing. Two figures there stand out and were not traced: the offset bench reads 0.47 mV at ff, 1.62 V, 85 C in both samples, against about 0.05 mV at every other crossing, and its integrator state there falls by about 8 mV over the 8 judged cycles, which points at leakage from the OTA's gain at that crossing rather than at an offset; and the stability bench prints a common-mode unity-gain frequency of 164.7 MHz at ss with low resistors and capacitors, against 8 to 11 MHz elsewhere, with a phase margin of 127 degrees. No row judges either.
 
 The plot shows the whole converter at tt with the extracted array, from the 217-cycle record of `signoff sim signoff/rodvoiceadc.toml track --corner tt` on 2026-12-23 (track_error_lsb 0.53): PRED acquires x = -27.7 LSB from reset, holds it, steps to -5 and follows a ramp of 0.1 LSB per cycle through zero. `make run` makes the same plot in build/track_tt.png.
 
