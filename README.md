@@ -72,11 +72,11 @@ The predictor runs inside ngspice through d_cosim and Icarus (benches/include/pr
 
 ## Results
 
-The unit array is drawn in Magic and extracted with capacitance only, and every bench of signoff/rodvoiceadc.toml simulates that extracted array. The other blocks are simulated from their schematic netlists. The figures below come from `signoff run signoff/rodvoiceadc.toml` in `.ci/run` on a clean clone on 2026-12-23, at the typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, -40 C) and fast-hot (ff, 1.98 V, 85 C) corners. The worst value over the corners is given, and rows with mismatch take 8 fixed-seed samples at each corner.
+The unit array is drawn in Magic and extracted with capacitance only, and every bench of signoff/rodvoiceadc.toml simulates that extracted array. The other blocks are simulated from their schematic netlists. The figures below come from `signoff run signoff/rodvoiceadc.toml` in one `.ci/run` on a clean clone on 2026-12-23 (started 10:11 UTC), at the typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, -40 C) and fast-hot (ff, 1.98 V, 85 C) corners. The worst value over the corners is given, and rows with mismatch take 8 fixed-seed samples at each corner.
 
 | Row | Limit | Worst | From | At |
 |---|---|---|---|---|
-| Predictor tracks DC and a slow ramp (track_error_lsb) | at most 1.5 LSB | 0.97 LSB | extracted array | ss_cold |
+| Predictor tracks DC and a slow ramp (track_error_lsb) | at most 1.5 LSB | 0.67 LSB | extracted array | ss_cold |
 | Integrator settling to 0.1%, wideband | at most 200 ns | 149.1 ns | extracted array | ss_cold |
 | Integrator phase margin, wideband | at least 60 deg | 82.4 deg | schematic | ss_cold |
 | CMFB loop phase margin, wideband | at least 45 deg | 97.9 deg | schematic | ff_hot |
@@ -103,7 +103,7 @@ The plot shows the whole converter at tt with the extracted array, from the 217-
 
 ![Whole converter at tt](doc/plots/track_tt.png)
 
-The track bench (245 cycles of the whole converter with the predictor in d_cosim) runs at reltol 1e-3 with the KLU solver, which gave the same PRED codes as 1e-4 over 61 cycles (see the design notes). The track figure above comes from the second clean-clone `.ci/run` of 2026-12-23, where the record took 30 to 32 minutes at each corner, about 7.5 s of wall time per simulated cycle, against 5.1 s before the unit grew and the array was drawn. The other figures come from the first run, on the same design. In that first run, with three crossing runs sharing the 8 cores for its second half, the record took 39 minutes at tt and ran past the bench's 40-minute time-out at ss_cold and ff_hot, so that run ended SIGNOFF FAIL after about 55 minutes. The second run listed the track row in signoff/pending, and signoff then failed it because the row passed (the row is now removed). It took 44 minutes from the start of `.ci/run` to the end of the rodvoiceadc faults, and signoff/unit_array.toml did not run in it. Run afterwards with `signoff run signoff/unit_array.toml` in the same clone, it ended SIGNOFF PASS in 14 s. No whole `.ci/run` of this design has ended SIGNOFF OPEN yet. Both runs are over the 30 minutes that CI aims at, because of the track bench.
+The track bench (217 cycles of the whole converter with the predictor in d_cosim) runs at reltol 1e-3 with the KLU solver, which gave the same PRED codes as 1e-4 over 61 cycles (see the design notes). The `.ci/run` that made the figures above took 32 minutes (1937 s) on 8 cores, from the package step to the end of the unit array's run, and ended SIGNOFF OPEN for signoff/rodvoiceadc.toml and SIGNOFF PASS for signoff/unit_array.toml. Its critical path is the track bench: it starts about 7 minutes in, after the 24 offset runs, and took 22 to 23 minutes at each corner, about 6.2 to 6.4 s of wall time per simulated cycle. That is still a little over the 30 minutes that CI aims at. Two earlier clean-clone runs of the same circuits, with the 245-cycle record, took 44 minutes (track 30 to 32 minutes a corner) and about 55 minutes (with three crossing runs sharing the cores, when the record ran past its 40-minute time-out at ss_cold and ff_hot); the design notes say how the record was then shortened and where its time goes.
 
 ## Sign-off
 
