@@ -37,17 +37,19 @@ TRACK_RUN := $(BUILD)/signoff/rodvoiceadc.sim.track/spec/track/tt
 
 .PHONY: build unit-test signoff test run packages
 
-build: netlists logic
+build: netlists logic logic-bench model
 
-unit-test:
+unit-test: model
 	tclsh tests/test_track_error.tcl
+	tclsh tests/test_flow_report.tcl
+	tclsh tests/test_agreement.tcl
 
 # every configuration runs even after one fails, and any failure fails the target
 signoff: build
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: build unit-test signoff
+test: build unit-test spectrum-test signoff
 
 # Debian's python3 has the packages that tools/install_packages.sh installs
 PLOT_PYTHON := /usr/bin/python3

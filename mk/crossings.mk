@@ -6,9 +6,9 @@ CROSSINGS_REPORT := doc/crossings.md
 CROSSINGS_JOBS   ?= 2
 
 # Every bench of the configuration except the whole-converter runs and the
-# logic, whose rows hold at tt alone
-CROSSINGS_SKIP    := track power logic_cosim
-CROSSINGS_SKIPPED := the whole-converter benches (track, power), which are too long, and logic_cosim, whose rows hold at tt alone
+# logic, whose rows hold at tt alone or at no corner
+CROSSINGS_SKIP    := track agreement power power_narrow logic_cosim logic reset flow
+CROSSINGS_SKIPPED := the whole-converter benches (track, agreement, power, power_narrow), which are too long, and the logic's benches (logic_cosim, logic, reset, flow), whose rows hold at tt alone or at no corner
 CROSSINGS_BENCHES ?= $(filter-out $(CROSSINGS_SKIP),$(shell sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"/\1/p}' $(CROSSINGS_CONFIG)))
 
 # Each crossing is a configuration, a corner and the --at settings on top of it
@@ -36,7 +36,7 @@ ff_hot_rc_high.at     :=
 # The benches of mismatch rows take two samples, the fewest that signoff
 # runs, so that those rows keep their own figure. --samples on any other
 # bench would add mismatch runs that no row reads.
-CROSSINGS_SAMPLED := offset dac_inl
+CROSSINGS_SAMPLED := offset dac_inl model
 
 crossing_command = signoff sim $($(1).config) $(2) --corner $($(1).corner) \
   $(addprefix --at ,$($(1).at)) $(if $(filter $(2),$(CROSSINGS_SAMPLED)),--samples 2) \

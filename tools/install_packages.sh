@@ -2,7 +2,7 @@
 # Debian packages that the build, the tests and the plots use; installs the missing ones
 set -euo pipefail
 
-packages=(tcl8.6 tcllib make patch python3-matplotlib)
+packages=(tcl8.6 tcllib make patch python3-numpy python3-matplotlib)
 
 missing=()
 for package in "${packages[@]}"; do

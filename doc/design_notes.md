@@ -68,3 +68,15 @@ After an overload the plates of each Ci meet between about 0.6 and 1.1 V, where 
 ## The whole-converter run grew longer
 
 In the first clean-clone CI run of the resized and drawn design the track bench took 39 minutes at tt, about 9.5 s a simulated cycle against 5.1 s before, and at ss_cold and ff_hot it had reached cycles 191 and 231 of 245 when the bench's 40-minute time-out ended it. Three crossing runs shared the eight cores for half of that run. In a second clean-clone run without them the record took 30 to 32 minutes at each corner (about 7.5 s a cycle) and met the row, 0.97 LSB worst at ss_cold. A 40-cycle piece at tt took 354 s with everything in, 339 s with the schematic array instead of the extracted one, 340 s with the old Ci reset gates and 303 s with the old clkgen (scratch configurations outside CI, one run each with seven runs sharing the eight cores, so the times are rough). The new clkgen accounts for about 15% and the array and the reset gates for about 4% each, which leaves the rest to the larger unit and OTA, not yet separated. The record ran close to its 40-minute time-out, so its idle stretches were shortened. PRED has acquired x = -27.7 by cycle 51, so the DC hold now ends at cycle 76 and is judged over cycles 58 to 76 (it ran to cycle 100, judged from 75), and the hold before the ramp is 6 cycles instead of 10. The record is 217 cycles instead of 245, and the hold after acquisition is 25 cycles where the plan gave 60. A first try also steepened the step from -27.7 to -5 to 0.76 LSB a cycle; at tt PRED then stepped up ten times in a row (cycles 81 to 90), so the overload rule reset Ci in the middle of the step, and the step went back to 0.69 LSB a cycle, where the longest run in it is 8. The 217-cycle record took 1553 s at tt with seven crossing runs sharing the cores (about 7.2 s a cycle) and gave 0.53 LSB, against 0.43 LSB on the 245-cycle record (`signoff sim signoff/rodvoiceadc.toml track --corner tt`, extracted array). Solver settings did not help: on a 60-cycle piece of the old record at tt (scratch decks outside CI, one run each, four sharing the cores), the default took 553 s, a 50 ns largest step 545 s, Gear integration 698 s and both together 734 s. A 3 us piece of the offset bench at tt, run by hand in ngspice with `rusage all`, showed where the time goes: 3563 equations, 2371 accepted and 817 rejected time points, about 790 a microsecond, with 60% of the time in loading the devices. In the clean-clone `.ci/run` that followed, the 217-cycle record took 22 to 23 minutes at each corner and met the row (0.67 LSB worst, at ss_cold), and the whole run took 32 minutes.
+
+## The routed predictor lost its update edge
+
+The first run of the stock flow (`make flow`) reported a setup slack of -175.6 ns at the slow corner. The constraint places the LCLK update edge 26.93 ns after the capture edge, but the flow's global-route step writes a reference constraint that defines the clock from its period alone, so every later step saw a 50% clock with the update edge at 250 ns. flow/restore_clock.tcl, hooked in after global routing, reads our constraint again. The routed predictor now has 23.8 ns of setup slack and 0.89 ns of hold slack at the slow corner, and 26.0 ns and 0.27 ns at the fast one (`signoff sim signoff/rodvoiceadc.toml flow`).
+
+## The OTA's parameter deck took 90 s under signoff
+
+The model's first OTA deck swept the open-loop OTA in .dc, which took 0.8 s in plain ngspice and about 90 s under signoff. signoff's ngspice settings (ngbehavior=hsa) restart every .dc point with gmin stepping. The deck now takes the gain from .op and .ac at each output level (25 mV steps), and a whole model run, both speeds' parameters included, takes about 14 s on one core.
+
+## Icarus misread $isunknown on the predictor's outputs
+
+In the first cut of the logic testbench, Icarus 13 returned $isunknown({pol, mag}) as 1 with every bit known, so clean outputs counted as unknown. The testbench now tests for x and z with a reduction XOR, which Icarus evaluates correctly.
