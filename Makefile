@@ -49,7 +49,7 @@ signoff: build
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: build unit-test spectrum-test signoff
+test: build unit-test spectrum-test sweeps-test signoff
 
 # Debian's python3 has the packages that tools/install_packages.sh installs
 PLOT_PYTHON := /usr/bin/python3

@@ -2,21 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model decks.tcl]
-set binary [file join $root build model rodvoiceadc_model]
-set python /usr/bin/python3
-
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} { fail "$name is not set" }
-}
-if {![file executable $binary]} { fail "no model binary $binary (make model)" }
-cd $env(SIGNOFF_DIR)
-
-proc run {args} {
-    if {[catch {exec {*}$args 2>@ stderr} output]} {
-        fail "[lindex $args 0] failed: $output"
-    }
-    return $output
-}
+enter_run
 
 proc read_params {path} {
     set handle [open $path]

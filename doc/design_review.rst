@@ -1,7 +1,7 @@
 Design review of the rodvoiceadc plan
 ======================================
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification, the plan and the locked limits, and who worked concrete cases through it with cycle-level loop calculations and the kit's model cards. A second reading of the plan and the specification added S1 and S2, found without simulation. Each row names the test or run that covers it. "Not yet run" means the covering part is still to be built, and the part is listed in signoff/pending.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification, the plan and the locked limits, and who worked concrete cases through it with cycle-level loop calculations and the kit's model cards. A second reading of the plan and the specification added S1 and S2, found without simulation. Each row names the test or run that covers it, and says plainly where a planned test was not built.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Released from reset into x = 27 LSB the linear loop winds u up to about 350 LSB while the OTA swings 13 to 30 LSB, so acquisition depends on the clip level, and at VREFP an offset winds the integrator into the rail.
      - high
      - Overload rule in the count control. After 10 equal decisions in a row, ovl closes the Ci reset switch in the next phi1 (during LCLK and its 10 ns late copy).
-     - track bench (acquisition from reset to x = -27.7). Logic bench cases and model runs at the rails: not yet run.
+     - track bench (acquisition from reset to x = -27.7). Logic testbench cases overload (ovl after exactly ten equal decisions and again after twenty, never after nine), clamp_high and clamp_low (input at the rails). The model runs the predictor RTL itself, overload rule included. The plan's 1,000-cycle model runs at each rail followed by a ramp were not built.
    * - R2
      - The 0.02 LSB INL row does not protect the -73 dBc harmonic row. A 0.52 fF error on the 8-unit bit meets INL (0.011 LSB) and still gives an in-band third harmonic of -70 dBc.
      - high
      - The drawn array is designed to 0.004 LSB INL, with grounded metal between summing-node wiring and other groups' bottom plates and identical crossings on every unit.
-     - dac_inl prints each bit's ratio error (schematic array for now). Drawn array, model and the planted coupling fault: not yet run.
+     - dac_inl prints each bit's ratio error on the drawn and extracted array, and array_inl holds it to 0.004 LSB. The model takes every bottom plate's capacitance from the extracted array under each sample's seed, and the rows sndr and worst_harmonic judge it. The planted coupling on one bit was not built: the layout fault opens a shield window and is aimed at array_inl, and the circuit fault aimed at the model cuts the OTA's gain.
    * - R3
      - With PRED[5] = 1 meaning negative and DOUT = 1 meaning up, a dac_switch wired alike for both gives poles at radius 1.41 and a rail-to-rail oscillation.
      - high
@@ -36,12 +36,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Model agreement sat at its 2 LSB limit once model noise or a ringing acquisition was allowed.
      - medium
      - Agreement run with model noise off and a sine starting at its mid-scale crossing on reset release, with the corner's clip level and comparator offset.
-     - agreement at three corners: not yet run.
+     - agreement bench at tt, ss_cold and ff_hot, with the model's noise off and the sine starting at its mid-scale crossing on the release of RST_N. tests/test_agreement.tcl keeps the model-against-model case with a 0.3 rad start phase (8 LSB against the mid-scale start).
    * - R6
      - A late decision could reach the magnitude flip-flops differently and split the count, and gate-delay gaps shrink by 2.7 from ss_cold to ff_hot.
      - medium
      - DOUT is captured once on the LCLK rising edge at least 20 ns after the comparator fires, and the counter updates from DOUT alone on the falling edge. clkgen times these edges with poly resistors and MIM capacitors.
-     - clkgen bench (capture delay, update spacing, gaps) and comparator bench at three corners. RTL capture randomisation: not yet run.
+     - clkgen bench (capture delay, update spacing, gaps) and comparator bench at three corners. Logic testbench case capture_timing: decisions at random times before the capture edge, with glitches, at every code and both decisions.
    * - R7
      - The switched-capacitor CMFB started from a corner-dependent state and RST_N did not preset it, so the integrator could clip for about 30 cycles.
      - medium
@@ -51,17 +51,17 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Bit weights read from w and l carry no mismatch, because the kit draws MIM mismatch inside ngspice.
      - medium
      - The model takes each bit's charge from a simulation of the array under the sample's own seed.
-     - dac_inl runs 8 mismatch samples per corner. The model and the two-seed test: not yet run.
+     - dac_inl runs 8 mismatch samples per corner. The model bench prints msb_weight_ff for each sample, and signoff rejects a row whose samples all print the same value. The 8 samples at tt gave 3415.8 to 3416.7 fF (sigma 0.32 fF), against about 0.40 fF expected for 32 units of 7 x 7 um at the kit's 0.47% over the square root of the area.
    * - R9
      - The CPU budget left out the planted faults and underestimated model runs.
      - medium
      - Faults are aimed at short benches, and the first whole-converter run records its seconds per cycle.
-     - README records the track bench's seconds per cycle.
+     - README records the seconds per cycle of the track and agreement benches, the seconds of one model run and the time of the whole CI run.
    * - R10
      - At VREFP DOUT is 1 every cycle while PRED holds 31, so a decimator integrating DOUT drifts.
      - low
      - DOUT is the comparator decision and the decimator takes PRED.
-     - Logic bench case at +31 and -31: not yet run.
+     - Logic testbench cases clamp_high and clamp_low: PRED holds +31 and -31 while DOUT keeps stepping.
    * - S1
      - Logic edges had a minimum delay and no maximum. With gate-delay timing at 2 MHz and ss_cold the polarity could change in phi2, moving the 30 unselected units per side while Ci integrates (about 30 LSB of error), and no wideband row at the slow corner would see it.
      - high
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The capture and update edges had no minimum spacing, so a 1 ns LCLK pulse at ff_hot could let counter bits capture wrong values while a 50% clock constraint in the flow still showed large slack.
      - medium
      - clkgen holds LCLK high for at least 20 ns at every corner, and the flow is to be constrained with the shortest spacing simulated at each corner.
-     - clkgen bench (update_spacing_ns). Flow constraint: not yet run.
+     - clkgen bench (update_spacing_ns). The flow's constraint places the LCLK update edge 26.93 ns after the capture edge, the shortest spacing simulated (at ff, 1.62 V, 85 C), and the flow rows hold setup and hold slack at its slow and fast corners.
 
 Review of the first cut
 -----------------------

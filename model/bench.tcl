@@ -1,38 +1,9 @@
 # Model bench: block parameters of this corner and sample, then 65,536 cycles of a -3 dBFS tone
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set binary [file join $root build model rodvoiceadc_model]
-set python /usr/bin/python3
-
-proc fail {message} {
-    puts stderr "model bench: $message"
-    exit 1
-}
-
-foreach name {SIGNOFF_DIR SIGNOFF_SEED SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} { fail "$name is not set" }
-}
-
-# The run without mismatch samples has an empty seed, and takes seed 0
-set seed [expr {$env(SIGNOFF_SEED) eq "" ? 0 : $env(SIGNOFF_SEED)}]
-if {![file executable $binary]} { fail "no model binary $binary (make model)" }
-cd $env(SIGNOFF_DIR)
-
-proc run {args} {
-    if {[catch {exec {*}$args 2>@ stderr} output]} {
-        fail "[lindex $args 0] failed: $output"
-    }
-    return $output
-}
-
-# The narrowband tone sits on bin 67 (1022 Hz at 1 MHz) and the wideband one
-# on bin 33 (1007 Hz at 2 MHz), both odd, so the record holds whole periods
-# and no harmonic lands on another's bin.
-set cycles 65536
-set modes {
-    narrow {rate 1e6 bin 67 band {300 3400} suffix ""}
-    wide   {rate 2e6 bin 33 band {50 7000} suffix wide}
-}
+source [file join $root model decks.tcl]
+enter_run
+set seed [sample_seed]
 
 dict for {speed mode} $modes {
     run tclsh [file join $root model params.tcl] --speed $speed --out params_$speed.txt

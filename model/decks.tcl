@@ -7,6 +7,42 @@ proc fail {message} {
     exit 1
 }
 
+# Command benches run in their own folder, with the model built
+set binary [file join $root build model rodvoiceadc_model]
+set python /usr/bin/python3
+
+# Model records: the narrowband tone sits on bin 67 (1022 Hz at 1 MHz) and
+# the wideband one on bin 33 (1007 Hz at 2 MHz), both odd, so the record
+# holds whole periods and no harmonic lands on another's bin.
+set cycles 65536
+set modes {
+    narrow {rate 1e6 bin 67 band {300 3400} suffix ""}
+    wide   {rate 2e6 bin 33 band {50 7000} suffix wide}
+}
+
+proc enter_run {} {
+    global env binary
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)]} { fail "$name is not set" }
+    }
+    if {![file executable $binary]} { fail "no model binary $binary (make model)" }
+    cd $env(SIGNOFF_DIR)
+}
+
+# The run without mismatch samples has an empty seed, and takes seed 0
+proc sample_seed {} {
+    global env
+    if {![info exists env(SIGNOFF_SEED)]} { fail "SIGNOFF_SEED is not set" }
+    return [expr {$env(SIGNOFF_SEED) eq "" ? 0 : $env(SIGNOFF_SEED)}]
+}
+
+proc run {args} {
+    if {[catch {exec {*}$args 2>@ stderr} output]} {
+        fail "[lindex $args 0] failed: $output"
+    }
+    return $output
+}
+
 # A deck body gets the corner's header, the listed cells and the deck's own
 # .param lines, and runs in the current folder under its own name.
 proc run_deck {source extra_params expected} {

@@ -48,14 +48,21 @@ def read_record(path, cycles):
     return codes
 
 
+def power_spectrum(codes):
+    """Power of each bin under the periodic Hann window."""
+    # The window's own mean is taken out, so no DC leaks into the band's first bins.
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(len(codes)) / len(codes))
+    centred = codes - np.sum(window * codes) / np.sum(window)
+    return np.abs(np.fft.rfft(centred * window)) ** 2
+
+
 def tone_power(power, center):
     return power[center - TONE_HALF_WIDTH:center + TONE_HALF_WIDTH + 1].sum()
 
 
 def tone_dbc(codes, signal_bin, other_bin):
     """Level of a second coherent tone against the signal, dBc."""
-    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(len(codes)) / len(codes))
-    power = np.abs(np.fft.rfft((codes - np.sum(window * codes) / np.sum(window)) * window)) ** 2
+    power = power_spectrum(codes)
     if abs(other_bin - signal_bin) <= 2 * TONE_HALF_WIDTH or not 0 < other_bin < len(power) - TONE_HALF_WIDTH:
         raise SpectrumError(f"tone bin {other_bin} is not clear of the signal and of DC")
     signal = tone_power(power, signal_bin)
@@ -74,10 +81,7 @@ def figures(codes, rate, signal_bin, band):
     if not low <= signal_bin * resolution <= high:
         raise SpectrumError(f"signal bin {signal_bin} ({signal_bin * resolution:.1f} Hz) is outside the band")
 
-    # The window's own mean is taken out, so no DC leaks into the band's first bins.
-    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
-    centred = codes - np.sum(window * codes) / np.sum(window)
-    power = np.abs(np.fft.rfft(centred * window)) ** 2
+    power = power_spectrum(codes)
 
     bins = np.arange(len(power))
     in_band = (bins * resolution >= low) & (bins * resolution <= high)

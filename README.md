@@ -72,10 +72,15 @@ The predictor runs inside ngspice through d_cosim and Icarus (benches/include/pr
 
 ## Results
 
-The unit array is drawn in Magic and extracted with capacitance only, and every bench of signoff/rodvoiceadc.toml simulates that extracted array. The other blocks are simulated from their schematic netlists. The figures below come from `signoff run signoff/rodvoiceadc.toml` in one `.ci/run` on a clean clone on 2026-12-23 (started 10:11 UTC), at the typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, -40 C) and fast-hot (ff, 1.98 V, 85 C) corners. The worst value over the corners is given, and rows with mismatch take 8 fixed-seed samples at each corner.
+The unit array is drawn in Magic and extracted with capacitance only, and every bench of signoff/rodvoiceadc.toml simulates that extracted array. The other blocks are simulated from their schematic netlists, and the predictor runs as its RTL in d_cosim, as kit gates, or inside the model. The figures below come from `signoff run signoff/rodvoiceadc.toml` in one `.ci/run` on a clean clone on 2026-12-23 (commit efeaf7e, started 13:30 UTC), at the typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, -40 C) and fast-hot (ff, 1.98 V, 85 C) corners. The worst value over the corners is given, and rows with mismatch take 8 fixed-seed samples at each corner. doc/datasheet.md gives every row with its source.
 
 | Row | Limit | Worst | From | At |
 |---|---|---|---|---|
+| SNDR, -3 dBFS, narrowband (300 to 3400 Hz) | at least 70 dB | 78.4 dB | model, extracted array | ss_cold, sample 3 |
+| Worst harmonic, same conditions | at most -73 dBc | -81.0 dBc | model, extracted array | ff_hot, sample 3 |
+| SNDR, -3 dBFS, wideband (50 to 7000 Hz), project row | at least 70 dB | 79.7 dB (tt alone in this run) | model, extracted array | tt, sample 2 |
+| PSRR, 1 kHz ripple (stretch) | at least 60 dB | 117.7 dB | model, supply gains from .ac | ff_hot |
+| Model against transistors, largest code difference over 200 cycles | at most 2 LSB | 2 LSB | model and transistors, extracted array | every corner |
 | Predictor tracks DC and a slow ramp (track_error_lsb) | at most 1.5 LSB | 0.67 LSB | extracted array | ss_cold |
 | Integrator settling to 0.1%, wideband | at most 200 ns | 149.1 ns | extracted array | ss_cold |
 | Integrator phase margin, wideband | at least 60 deg | 82.4 deg | schematic | ss_cold |
@@ -84,6 +89,7 @@ The unit array is drawn in Magic and extracted with capacitance only, and every 
 | Input-referred offset after auto-zero | at most 1.5 mV | 0.064 mV | extracted array | ff_hot, sample 7 |
 | 6-bit DAC INL | at most 0.02 LSB | 0.0034 LSB | extracted array | ff_hot, sample 2 |
 | Power, wideband, analog and logic gates | at most 0.7 mW | 0.431 mW | extracted array | tt |
+| Power, narrowband, analog and logic gates, project row | at most 0.35 mW | 0.245 mW | extracted array | tt |
 | Comparator decision, 1 mV input | at most 3 ns | 0.82 ns | schematic | ss_cold |
 | Non-overlap gap | at least 2 ns | 3.76 ns, and 2.98 ns at ff, 1.98 V, -40 C | schematic, on the extracted array | ff_hot |
 | LATCH after P2E | at least 0.5 ns | 1.04 ns | schematic, on the extracted array | ff_hot |
@@ -92,28 +98,72 @@ The unit array is drawn in Magic and extracted with capacitance only, and every 
 | LCLK update edge ahead of the end of phi1 | at least 100 ns | 156.5 ns | schematic, on the extracted array | ss_cold |
 | Ci left after one overload reset | at most 0.1 LSB | 0.013 LSB | extracted array | tt |
 | Input switch on-resistance over VIN | at most 10 kOhm | 827 Ohm | schematic | ss_cold |
+| Predictor testbench, failures | at most 0 | 0 | RTL | once |
+| Unknown outputs after reset, Icarus | at most 0 | 0 | RTL | once |
+| Routing violations, stock OpenROAD flow | at most 0 | 0 | routed predictor | once |
+| Setup and hold slack, 5% derate | at least 0 ns | 23.79 and 0.89 ns (slow), 26.05 and 0.27 ns (fast) | routed predictor | slow and fast libraries |
+
+The wideband SNDR row held only the typical corner in that run, because a row with mismatch samples and no corner list takes tt alone. It now names all three corners. Outside CI, the model bench gave 77.6 dB at ss_cold and 79.6 dB at ff_hot for it (`signoff sim signoff/rodvoiceadc.toml model --corner ss_cold`, and ff_hot, 8 samples each, before the row gained its corners).
 
 The drawn array has its own configuration, signoff/unit_array.toml, which runs DRC (KLayout's deck and Magic's rules), LVS with Magic and netgen, and the INL of the extracted array alone against the design target of 0.004 LSB (worst 0.0034 LSB, 8 samples at each corner). Its planted fault, a metal4 window that leaves a bottom-plate contact unshielded from the next unit's top plate, raises that INL to 0.0149 LSB.
 
 ![Unit array layout](doc/plots/unit_array.png)
 
-SNDR, the worst harmonic, model agreement, PSRR, the logic's own bench and reset test, and the flow's slack are not measured yet, because the model, the logic benches and the flow are not built. signoff/pending lists them. doc/crossings.md holds the block benches at the crossings of the specification's ranges, from one run of `make crossings CROSSINGS_JOBS=7` on 2026-12-23 on this design (60 runs in 42 minutes, schematic blocks with the extracted array where signoff names it). Every row met its limit at every crossing. Two figures there stand out and were not traced: the offset bench reads 0.47 mV at ff, 1.62 V, 85 C in both samples, against about 0.05 mV at every other crossing, and its integrator state there falls by about 8 mV over the 8 judged cycles, which points at leakage from the OTA's gain at that crossing rather than at an offset; and the stability bench prints a common-mode unity-gain frequency of 164.7 MHz at ss with low resistors and capacitors, against 8 to 11 MHz elsewhere, with a phase margin of 127 degrees. No row judges either.
+The four planted faults were each caught in that run: a short OTA tail device fails integrator_settling (229 to 238 ns), a bias cascode diode drawn at the minimum length cuts the OTA's gain to about 4 and fails sndr (58.3 to 61.5 dB in all 24 runs), the overload rule counting to nine fails the predictor's testbench (284 failures), and the layout window fails array_inl.
 
 The plot shows the whole converter at tt with the extracted array, from the 217-cycle record of `signoff sim signoff/rodvoiceadc.toml track --corner tt` on 2026-12-23 (track_error_lsb 0.53): PRED acquires x = -27.7 LSB from reset, holds it, steps to -5 and follows a ramp of 0.1 LSB per cycle through zero. `make run` makes the same plot in build/track_tt.png.
 
 ![Whole converter at tt](doc/plots/track_tt.png)
 
-The track bench (217 cycles of the whole converter with the predictor in d_cosim) runs at reltol 1e-3 with the KLU solver, which gave the same PRED codes as 1e-4 over 61 cycles (see the design notes). The `.ci/run` that made the figures above took 32 minutes (1937 s) on 8 cores, from the package step to the end of the unit array's run, and ended SIGNOFF OPEN for signoff/rodvoiceadc.toml and SIGNOFF PASS for signoff/unit_array.toml. Its critical path is the track bench: it starts about 7 minutes in, after the 24 offset runs, and took 22 to 23 minutes at each corner, about 6.2 to 6.4 s of wall time per simulated cycle. That is still a little over the 30 minutes that CI aims at. Two earlier clean-clone runs of the same circuits, with the 245-cycle record, took 44 minutes (track 30 to 32 minutes a corner) and about 55 minutes (with three crossing runs sharing the cores, when the record ran past its 40-minute time-out at ss_cold and ff_hot); the design notes say how the record was then shortened and where its time goes.
+doc/crossings.md holds the block benches at the crossings of the specification's ranges, from one run of `make crossings CROSSINGS_JOBS=7` on 2026-12-23, before the model and the logic's benches were added (60 runs in 42 minutes, schematic blocks with the extracted array where signoff names it). Every row met its limit at every crossing. Two figures there stand out. The offset bench reads 0.47 mV at ff, 1.62 V, 85 C in both samples, against about 0.05 mV at every other crossing, and its integrator state there moves by about 1 mV a cycle. The model's OTA deck at that crossing (`signoff sim` of the deck alone) gave a DC gain of 1899 (65.6 dB) against 2483 at ff_hot, which leaks only about 0.04 mV a cycle, so the gain does not explain it. The output swing there is lower (plus or minus 0.65 V against 0.96 V at ff_hot), and the cause was not traced further. The stability bench also prints a common-mode unity-gain frequency of 164.7 MHz at ss with low resistors and capacitors, against 8 to 11 MHz elsewhere, with a phase margin of 127 degrees. No row judges either figure.
+
+## Model
+
+Records too long for the transistors run on a cycle model (model/rodvoiceadc_model.sv), a real-number SystemVerilog module around the predictor RTL, compiled by Verilator in the build (`make model`). Each cycle it integrates the charge that the input, the DAC code and the stabilizing unit move in phi2, from every bottom plate's capacitance to SP and SN in the extracted array under the sample's own seed. It leaks the state by the OTA's finite gain, clips it at the OTA's swing and decides against the comparator's offset, and an overload leaves the Ci residual. model/params.tcl takes these from short decks of the blocks at the same corner and sample: array .ac, OTA .op and .ac at each output level, an 81-decision comparator ramp, one Ci reset from each clip level and .noise. The model's noise is a seeded term sized from the .noise runs, so every SNDR figure is an estimate in its noise part, and it counts the whole phi2 output noise as kept in Ci, which overstates it.
+
+The `model` bench runs the parameters and then 65,536 cycles of a -3 dBFS tone in each mode: 1022 Hz (bin 67) at 1 MHz for the narrowband rows and 1007 Hz (bin 33) at 2 MHz for the wideband row. model/spectrum.py measures SNDR over the band and the worst of H2 to H9 inside it, with a Hann window, and tests/test_spectrum.py tests it on tones with known answers. One run, parameters of both modes included, took 15 to 16 s of one core in that CI run (14 s alone), and the Verilator record itself takes 0.06 s.
+
+PSRR comes from the front end's supply gains in .ac, with each phase's switches held static, put through the model as a 1 kHz VDD ripple. The circuit has no mismatch there, so it is symmetric and the figure (117.7 to 134.8 dB) is an optimistic bound that misses effects at the switching instants.
+
+The `agreement` bench runs the whole converter narrowband at 1 MHz with the predictor in d_cosim. RST_N is held for 20 cycles and released at 20.5 us, where a -3 dBFS 1 kHz sine starts from mid-scale, rising. The model then runs on the same sine with the corner's parameters and its noise off, and tools/code_diff.tcl takes the largest difference of the signed codes over the 200 cycles after the release. In runs while it was built, the codes were equal in 160 to 164 of the 200 cycles at each corner and 2 LSB apart in the others, one flipped decision each, with no shift or sign error between them, so the figure sits at its limit. The transistor run took 21.7 to 22.2 minutes a corner in the CI run, about 5.9 s a simulated cycle. A 0.3 rad start phase on the model alone gives 8 LSB against the mid-scale start, and tests/test_agreement.tcl keeps that case as a test of the bench.
+
+`make sweeps` runs the model's SNDR against input level in both modes at tt, ss_cold and ff_hot, outside CI, and writes doc/sweeps.md and doc/plots/sndr_vs_level.png. At tt, without mismatch, SNDR peaks at 86.3 dB (narrowband) and 84.8 dB (wideband) at -1 dBFS, and stays above 70 dB down to about -17 dBFS. At 0 dBFS the tone's peaks pass the predictor's clamp at 31 LSB and SNDR falls to 42 dB. `make model-plot` plots the narrowband spectrum of the sample with the lowest SNDR at ss_cold.
+
+![Model SNDR against input level at tt](doc/plots/sndr_vs_level.png)
+
+![Model output spectrum, narrowband, ss_cold sample 3](doc/plots/model_spectrum.png)
+
+## Logic
+
+The predictor has three checks of its own, each run once because no SPICE corner bears on them.
+
+The testbench (benches/logic/predictor_tb.sv) closes the loop around the RTL with a real-number integrator (u = u + x - p - y in LSB, with an optional clip and the Ci reset on ovl), which drives dec at the end of each phi2. LCLK rises 28 ns later and falls 28 ns after that. A plain signed count in the testbench is compared with dout, pol, mag and ovl 0.1 ns after every LCLK and RST_N edge. The figure counts every mismatched output and every case that did not reach its coverage, and the seed is fixed.
+
+| Case | Cycles | Coverage |
+|---|---|---|
+| clamp_high, clamp_low | 120 each | input at VREFP and VREFN, PRED held at +31 and -31 while DOUT keeps stepping, overloads at the rail |
+| zero_crossing | 200 | every step out of zero and into zero, from each side |
+| overload | 300 | decisions from a list of run lengths: ovl after exactly ten equal decisions and again after twenty, never after nine |
+| reset_mid_run | 275 | RST_N asserted and released between edges with LCLK high and low |
+| capture_timing | 2700 | decisions arriving at random times up to 10 ps before the capture edge with glitches ahead of it, one in eight after it, and both decisions at every code from -31 to +31 |
+
+The reset test (benches/logic/reset_tb.sv) starts the predictor from power-up with every input unknown, asserts RST_N at 1 ns, runs four cycles in reset and 60 after release, and counts every output bit that is x or z, sampled each nanosecond.
+
+`make flow` takes the predictor through the stock OpenROAD flow on sky130hd (flow/run_flow.tcl) in about 80 s on two cores. It repairs at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries. At 1.60 V the cold library is the slower one (23.79 ns against 24.12 ns of setup slack at 100 C). LCLK is constrained at 2 MHz with its update edge 26.93 ns after the capture edge, which is the shortest spacing simulated on clkgen (at ff, 1.62 V, 85 C). dec arrives 27.23 ns before the capture edge, and every output must reach the DAC switches 50 ns after the update edge. A 5% derate applies at both corners. flow/report.tcl reads the router's DRC report and runs OpenSTA on the routed netlist with its parasitics, one corner at a time, and tests/test_flow_report.tcl tests its parsing.
+
+## CI time
+
+The `.ci/run` above took 37 minutes (2240 s) on 8 cores, from the package step to the end of the unit array's run, and ended SIGNOFF PASS for both configurations. The spec check took 2033 s and the faults 188 s. Its critical path is the six whole-converter runs: the track bench took 28 to 29 minutes a corner (7.7 to 8.1 s a simulated cycle, against 6.2 to 6.4 s when it had the cores to itself beside shorter runs) and the agreement bench 22 minutes a corner, with the eight cores full for most of the run. That is over the 30 minutes that CI aims at. The agreement record is fixed at 200 cycles after 20 in reset, and the track record was already shortened from 245 to 217 cycles (see the design notes), so the rest of the gap would have to come from the whole-converter runs' time per cycle, which was not attempted.
 
 ## Sign-off
 
-The project is judged by `signoff`, the sign-off tool of this machine, which runs every bench of signoff/rodvoiceadc.toml at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch samples where matching matters, and holds each figure to the specification's locked limits in signoff/rodvoiceadc.limits.toml. It also runs signoff/unit_array.toml, which judges the drawn array as a block of its own (DRC, LVS, extraction and its INL row). Only a last line of SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN: every row that is not met, and every part of the specification not yet built, is listed in signoff/pending with its figure or reason, and `make test` prints that list.
+The project is judged by `signoff`, the sign-off tool of this machine, which runs every bench of signoff/rodvoiceadc.toml at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch samples where matching matters, and holds each figure to the specification's locked limits in signoff/rodvoiceadc.limits.toml. It also runs signoff/unit_array.toml, which judges the drawn array as a block of its own (DRC, LVS, extraction and its INL row). Only a last line of SIGNOFF PASS is signed off. Every row that is not met would be listed in signoff/pending with its figure and reason, and `make test` prints that list. Today it is empty, and both configurations end SIGNOFF PASS.
 
 ## Use
 
-The build needs ngspice, xschem, Icarus Verilog, Yosys, Magic, netgen, KLayout, Tcl 8.6 with tcllib, `signoff`, and the sky130A PDK under PDK_ROOT (default /opt/pdk).
+The build needs ngspice, xschem, Icarus Verilog, Verilator, Yosys, OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow), Magic, netgen, KLayout, Tcl 8.6 with tcllib, Python 3 with numpy, `signoff`, and the sky130A PDK under PDK_ROOT (default /opt/pdk).
 
-    make test    # netlists, logic, unit tests, then signoff run on each configuration
+    make test    # netlists, logic, model, unit tests, then signoff run on each configuration
     make run     # the whole converter at typical, and build/track_tt.png from its record
 
-Both `make run` and `.ci/run` install the Debian packages they use (tcllib, patch, python3-matplotlib and the like) with tools/install_packages.sh, and `.ci/run` then calls `make test`. `make crossings` runs each block's benches (all but the whole-converter and logic ones) at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md. `make layout-plot` renders doc/plots/unit_array.png from the built GDS.
+Both `make run` and `.ci/run` install the Debian packages they use (tcllib, patch, python3-numpy, python3-matplotlib and the like) with tools/install_packages.sh, and `.ci/run` then calls `make test`. `make logic-bench-run` runs the predictor's testbench and reset test, and `make flow` routes the predictor. `make sweeps` and `make model-plot` run the model outside CI, as above. `make crossings` runs each block's benches (all but the whole-converter and logic ones) at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md. `make layout-plot` renders doc/plots/unit_array.png from the built GDS.

@@ -1,0 +1,130 @@
+# rodvoiceadc datasheet
+
+rodvoiceadc is a predictive oversampling ADC macro for a voiceband telephony codec, on SKY130 with 1.8 V devices only. It converts a single-ended input between VREFN and VREFP into a one-bit delta code and a 6-bit sign-magnitude predictor state every clock cycle. A decimation filter that takes PRED is not part of the macro. The loop follows the ISSCC 1987 paper "An Oversampling ADC Macrocell with Rail-to-Rail Input Voltage Capability" (Yukawa et al., NEC): an up/down counter predicts the input, a balanced switched-capacitor integrator accumulates the input minus the prediction and one stabilizing LSB, and a StrongARM comparator decides which way the counter steps.
+
+```
+   VIN (1 kOhm)                     VREFP  VREFN
+      |                               |      |
+ +--------------+   +------------------------------------+
+ | input_switch |-->| unit_array: Cs A and B (2 x 64),    |
+ | (LVT TGs)    |   | DAC+ and DAC- (31 + 1 units each)  |
+ +--------------+   +------------------------------------+
+                          | SP  SN              ^ bottom plates
+                    +--------------+      +------------+
+                    | integrator   |      | dac_switch |<-- POL, MAG[4:0], DOUT
+                    | ota, cmfb,   |      +------------+
+                    | AZ, Ci reset |<-- CIRST          ^
+                    +--------------+                   |
+                          | OUTP OUTN            +-----------+
+                    +--------------+   DEC       | predictor |--> PRED[5:0], DOUT
+                    | comparator   |------------>| (SV, hd)  |
+                    +--------------+             +-----------+
+ CLK --> clkgen (P1, P2, early phases, LATCH, LCLK, CIRST)
+ IBIAS, SPEED --> bias (cascode mirrors, VOCM)
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VIN | in | 0 to 1.5 V (VREFN to VREFP), from a 1 kOhm source |
+| VREFP, VREFN | in | 1.5 V and 0 V |
+| IBIAS | in | 10 uA sunk into the bias block |
+| CLK | in | 1 MHz (SPEED = 0) or 2 MHz (SPEED = 1), 50% duty |
+| SPEED | in | static, 0 selects narrowband (300 to 3400 Hz), 1 wideband (50 to 7000 Hz) with twice the integrator bias |
+| RST_N | in | low resets the predictor, shorts Ci, clears the comparator latch and presets the CMFB |
+| DOUT | out | comparator decision, 1 = up |
+| PRED[5:0] | out | predictor state, PRED[5] = 1 is negative, PRED[4:0] the magnitude |
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| VREFP - VREFN | | 1.5 | | V |
+| IBIAS | | 10 | | uA |
+| CLK, narrowband | | 1 | | MHz |
+| CLK, wideband | | 2 | | MHz |
+| RST_N low after power-up | 10 | | | us |
+
+One LSB is (VREFP - VREFN)/64, 23.4 mV. The input x is counted from mid-scale in LSB, so -3 dBFS is a sine of 22.6 LSB (0.53 V) amplitude. RST_N must be held for at least 10 us, because the output common mode settles through the VOCM divider with a time constant of about 1 us (20 cycles at 2 MHz, as in every whole-converter bench).
+
+## Operation
+
+In LSB units, cycle n computes
+
+    u[n] = u[n-1] + x[n] - p[n] - y[n-1]
+    y[n] = sign(u[n])                 (DOUT = 1 for y = +1)
+    p[n+1] = clamp(p[n] + y[n], -31, +31)
+
+so the predictor p follows x with first-order shaped error, and its mean is exact. A decimator must take PRED, since DOUT keeps stepping while PRED holds at +31 or -31. After ten equal decisions in a row the predictor asserts its overload output, which resets Ci in the next phi1, so a large step or a rail input cannot wind the integrator up.
+
+## Performance
+
+Every figure below is the worst over the three sign-off corners: typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, -40 C, high resistors and capacitors) and fast-hot (ff, 1.98 V, 85 C, low resistors and capacitors). Rows with mismatch take 8 fixed-seed samples at each corner. The source says what was simulated. "Model" is the real-number model with its parameters from block simulations of the same corner and sample. "Extracted array" is a transistor simulation of the schematic blocks with the unit array as drawn and extracted (capacitance only). "Schematic" leaves the array out or as its load. "RTL" and "routed" are the predictor's own checks. Run [CI] is `signoff run` of signoff/rodvoiceadc.toml and signoff/unit_array.toml in `.ci/run` on a clean clone of commit efeaf7e on 2026-12-23 (started 13:30 UTC), and every figure without another run named comes from it.
+
+| Row | Limit | Worst | At | Source |
+|---|---|---|---|---|
+| SNDR, -3 dBFS 1022 Hz, narrowband 300 to 3400 Hz (sndr) | at least 70 dB | 78.4 dB | ss_cold, sample 3 | model, extracted array |
+| Worst harmonic, H2 to H9 in the band (worst_harmonic) | at most -73 dBc | -81.0 dBc | ff_hot, sample 3 | model, extracted array |
+| Narrowband SNDR, stretch (sndr_stretch) | at least 74 dB | 78.4 dB | ss_cold, sample 3 | model, extracted array |
+| SNDR, -3 dBFS 1007 Hz, wideband 50 to 7000 Hz, project row (sndr_wide) | at least 70 dB | 77.6 dB | ss_cold | model, extracted array; `signoff sim ... model` at ss_cold and ff_hot, 8 samples, outside CI ([CI] judged tt alone, 79.7 dB) |
+| PSRR, 1 kHz VDD ripple, stretch (psrr_stretch) | at least 60 dB | 117.7 dB | ff_hot | model with supply gains from .ac of the front end, no mismatch |
+| Model against transistors, largest code difference over 200 cycles (model_agreement) | at most 2 LSB | 2 LSB | every corner | model and extracted array |
+| 6-bit DAC INL (dac_inl) | at most 0.02 LSB | 0.0034 LSB | ff_hot, sample 2 | extracted array |
+| Input-referred offset after auto-zero (offset) | at most 1.5 mV | 0.064 mV | ff_hot, sample 7 | extracted array |
+| Integrator settling to 0.1%, one-LSB step, wideband (integrator_settling) | at most 200 ns | 149.1 ns | ss_cold | extracted array |
+| Integrator phase margin, wideband (integrator_pm) | at least 60 deg | 82.4 deg | ss_cold | schematic |
+| CMFB loop phase margin, wideband (cm_loop_pm) | at least 45 deg | 97.9 deg | ff_hot | schematic |
+| Tracking of a DC input and a slow ramp, tt alone (track_typical) | at most 1.5 LSB | 0.53 LSB | tt | extracted array, whole converter |
+| Tracking of a DC input and a slow ramp (track) | at most 1.5 LSB | 0.67 LSB | ss_cold | extracted array, whole converter |
+| Power, wideband, analog and logic (power) | at most 0.7 mW | 0.431 mW | tt | extracted array, whole converter, logic as kit gates |
+| Power, narrowband, analog and logic, project row (power_narrowband) | at most 0.35 mW | 0.245 mW | tt | extracted array, whole converter, logic as kit gates |
+| Common-mode start-up from VDD and from VSS (cm_startup_from_vdd, cm_startup_from_vss) | at most 10 cycles | 7 cycles | ff_hot | extracted array |
+| Input switch on-resistance over VIN (input_switch_ron) | at most 10 kOhm | 827 Ohm | ss_cold | schematic |
+| Comparator decision, 1 mV input (comparator_decision) | at most 3 ns | 0.82 ns | ss_cold | schematic |
+| Comparator resolves 10 uV (comparator_resolves_10uv) | at least 1 | 1 | every corner | schematic |
+| Non-overlap gap (clock_gap, clock_gap_fast) | at least 2 ns | 3.76 ns, and 2.98 ns at ff, 1.98 V, -40 C | ff_hot | schematic, on the extracted array |
+| LATCH after P2E (latch_lag) | at least 0.5 ns | 1.04 ns | ff_hot | schematic, on the extracted array |
+| LCLK capture after the comparator fires (capture_delay) | at least 20 ns | 28.5 ns | ff_hot | schematic, on the extracted array |
+| LCLK update after capture (update_spacing) | at least 20 ns | 28.3 ns | ff_hot | schematic, on the extracted array |
+| LCLK update ahead of the end of phi1, wideband (update_margin) | at least 100 ns | 156.5 ns | ss_cold | schematic, on the extracted array |
+| Ci left after one overload reset (ci_residual) | at most 0.1 LSB | 0.013 LSB | tt | extracted array |
+| DAC sign of DOUT against pol (dac_sign) | at least 1 | 1 | tt | extracted array |
+| Predictor in d_cosim and as kit gates against a reference count (logic_cosim, logic_gates) | 0 cycles in error | 0 | tt | RTL in d_cosim, kit gates |
+| Predictor testbench (logic_bench) | 0 failures | 0 | once | RTL |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | once | RTL, Icarus |
+| Routing violations (flow_drc) | 0 | 0 | once | routed, stock OpenROAD flow |
+| Setup slack, 5% derate (flow_setup_slow, flow_setup_fast) | at least 0 ns | 23.79 ns slow, 26.05 ns fast | slow and fast libraries | routed |
+| Hold slack, 5% derate (flow_hold_slow, flow_hold_fast) | at least 0 ns | 0.89 ns slow, 0.27 ns fast | slow and fast libraries | routed |
+| DAC INL of the drawn array alone, design target (array_inl) | at most 0.004 LSB | 0.0034 LSB | ff_hot, sample 2 | extracted array |
+
+The model's noise is a seeded random term sized from .noise runs of the input switches with their capacitors and of the integrator in each phase, because ngspice's devices are silent in transient and it has no periodic noise analysis. Every SNDR figure above is therefore an estimate in its noise part. The estimate counts the whole phi2 output noise as kept in Ci, which overstates it. The PSRR figure comes from a circuit without mismatch, whose supply gains are nearly symmetric, and from .ac with the switches held static, so it is an optimistic bound.
+
+## Figure of merit
+
+For the narrowband mode, SNDR + 10 log10(3400 Hz / P) = 78.4 dB + 71.4 dB = 149.8 dB. SNDR is the worst over corners and samples from the model (ss_cold, sample 3), and P is the narrowband power at tt, 0.245 mW, from the whole converter on transistors with the extracted array and the logic as kit gates, both from run [CI]. The noise part of the SNDR is an estimate from .noise.
+
+## Characteristics
+
+SNDR against input level, from `make sweeps` on 2026-12-23 (model at tt without mismatch, doc/sweeps.md holds every level and corner). SNDR peaks at 86.3 dB narrowband and 84.8 dB wideband at -1 dBFS and falls below 70 dB under about -17 dBFS. The noise floor is the model's noise estimate. At 0 dBFS the tone's peaks pass the predictor's clamp at 31 LSB and SNDR falls to 42 dB, so the usable range ends just under full scale.
+
+![Model SNDR against input level at tt](plots/sndr_vs_level.png)
+
+The model's narrowband spectrum at the worst corner, from `make model-plot` on 2026-12-23 (ss_cold, the sample with the lowest SNDR of 8, sample 3, 78.4 dB and -81.0 dBc). The third harmonic is the largest in the band, which is what the bit errors of an odd sign-magnitude DAC give, though its causes were not separated. Above the band the first-order shaped quantization noise rises toward the clock.
+
+![Model output spectrum, narrowband, ss_cold sample 3](plots/model_spectrum.png)
+
+The whole converter on transistors at tt with the extracted array and the predictor in d_cosim, from `signoff sim signoff/rodvoiceadc.toml track --corner tt` on 2026-12-23 (track_error_lsb 0.53, wideband). PRED acquires x = -27.7 LSB from reset, holds it, steps to -5 LSB and follows a ramp of 0.1 LSB per cycle through zero.
+
+![Whole converter at tt](plots/track_tt.png)
+
+The unit array as drawn in Magic: 192 cap_mim_m3_1 units of 7 x 7 um in a 12 x 16 common-centroid core with a dummy ring, with grounded metal between the summing-node wiring and the bottom plates.
+
+![Unit array layout](plots/unit_array.png)
+
+## Limits of this data
+
+The blocks other than the unit array are simulated from schematics with estimated wire loads. Only the array is drawn and extracted. Noise figures are estimates from .noise, as above. Model agreement sits at its 2 LSB limit at every corner: in the runs made while the bench was built, the two predictors differed by one flipped decision (2 LSB) in 36 to 40 of the 200 cycles at each corner. The model has no settling error within a phase, and its PSRR misses effects at the switching instants. The figures at the crossings of supply and temperature (doc/crossings.md) were run before the model was added and do not include it.
