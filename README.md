@@ -72,13 +72,13 @@ The predictor runs inside ngspice through d_cosim and Icarus (benches/include/pr
 
 ## Results
 
-The unit array is drawn in Magic and extracted with capacitance only, and every bench of signoff/rodvoiceadc.toml simulates that extracted array. The other blocks are simulated from their schematic netlists, and the predictor runs as its RTL in d_cosim, as kit gates, or inside the model. The figures below come from `signoff run signoff/rodvoiceadc.toml` in one `.ci/run` on a clean clone on 2026-12-23 (commit efeaf7e, started 13:30 UTC), at the typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, -40 C) and fast-hot (ff, 1.98 V, 85 C) corners. The worst value over the corners is given, and rows with mismatch take 8 fixed-seed samples at each corner. doc/datasheet.md gives every row with its source.
+The unit array is drawn in Magic and extracted with capacitance only, and every bench of signoff/rodvoiceadc.toml simulates that extracted array. The other blocks are simulated from their schematic netlists, and the predictor runs as its RTL in d_cosim, as kit gates, or inside the model. The figures below come from `signoff run signoff/rodvoiceadc.toml` in one `.ci/run` on a clean clone on 2026-12-23 (commit ff03813, started 14:13 UTC), at the typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, -40 C) and fast-hot (ff, 1.98 V, 85 C) corners. The worst value over the corners is given, and rows with mismatch take 8 fixed-seed samples at each corner. doc/datasheet.md gives every row with its source.
 
 | Row | Limit | Worst | From | At |
 |---|---|---|---|---|
-| SNDR, -3 dBFS, narrowband (300 to 3400 Hz) | at least 70 dB | 78.4 dB | model, extracted array | ss_cold, sample 3 |
+| SNDR, -3 dBFS, narrowband (300 to 3400 Hz) | at least 70 dB | 78.4 dB | model, extracted array, noise estimated from .noise | ss_cold, sample 3 |
 | Worst harmonic, same conditions | at most -73 dBc | -81.0 dBc | model, extracted array | ff_hot, sample 3 |
-| SNDR, -3 dBFS, wideband (50 to 7000 Hz), project row | at least 70 dB | 79.7 dB (tt alone in this run) | model, extracted array | tt, sample 2 |
+| SNDR, -3 dBFS, wideband (50 to 7000 Hz), project row | at least 70 dB | 77.6 dB | model, extracted array, noise estimated from .noise | ss_cold, sample 3 |
 | PSRR, 1 kHz ripple (stretch) | at least 60 dB | 117.7 dB | model, supply gains from .ac | ff_hot |
 | Model against transistors, largest code difference over 200 cycles | at most 2 LSB | 2 LSB | model and transistors, extracted array | every corner |
 | Predictor tracks DC and a slow ramp (track_error_lsb) | at most 1.5 LSB | 0.67 LSB | extracted array | ss_cold |
@@ -103,8 +103,6 @@ The unit array is drawn in Magic and extracted with capacitance only, and every 
 | Routing violations, stock OpenROAD flow | at most 0 | 0 | routed predictor | once |
 | Setup and hold slack, 5% derate | at least 0 ns | 23.79 and 0.89 ns (slow), 26.05 and 0.27 ns (fast) | routed predictor | slow and fast libraries |
 
-The wideband SNDR row held only the typical corner in that run, because a row with mismatch samples and no corner list takes tt alone. It now names all three corners. Outside CI, the model bench gave 77.6 dB at ss_cold and 79.6 dB at ff_hot for it (`signoff sim signoff/rodvoiceadc.toml model --corner ss_cold`, and ff_hot, 8 samples each, before the row gained its corners).
-
 The drawn array has its own configuration, signoff/unit_array.toml, which runs DRC (KLayout's deck and Magic's rules), LVS with Magic and netgen, and the INL of the extracted array alone against the design target of 0.004 LSB (worst 0.0034 LSB, 8 samples at each corner). Its planted fault, a metal4 window that leaves a bottom-plate contact unshielded from the next unit's top plate, raises that INL to 0.0149 LSB.
 
 ![Unit array layout](doc/plots/unit_array.png)
@@ -121,11 +119,11 @@ doc/crossings.md holds the block benches at the crossings of the specification's
 
 Records too long for the transistors run on a cycle model (model/rodvoiceadc_model.sv), a real-number SystemVerilog module around the predictor RTL, compiled by Verilator in the build (`make model`). Each cycle it integrates the charge that the input, the DAC code and the stabilizing unit move in phi2, from every bottom plate's capacitance to SP and SN in the extracted array under the sample's own seed. It leaks the state by the OTA's finite gain, clips it at the OTA's swing and decides against the comparator's offset, and an overload leaves the Ci residual. model/params.tcl takes these from short decks of the blocks at the same corner and sample: array .ac, OTA .op and .ac at each output level, an 81-decision comparator ramp, one Ci reset from each clip level and .noise. The model's noise is a seeded term sized from the .noise runs, so every SNDR figure is an estimate in its noise part, and it counts the whole phi2 output noise as kept in Ci, which overstates it.
 
-The `model` bench runs the parameters and then 65,536 cycles of a -3 dBFS tone in each mode: 1022 Hz (bin 67) at 1 MHz for the narrowband rows and 1007 Hz (bin 33) at 2 MHz for the wideband row. model/spectrum.py measures SNDR over the band and the worst of H2 to H9 inside it, with a Hann window, and tests/test_spectrum.py tests it on tones with known answers. One run, parameters of both modes included, took 15 to 16 s of one core in that CI run (14 s alone), and the Verilator record itself takes 0.06 s.
+The `model` bench runs the parameters and then 65,536 cycles of a -3 dBFS tone in each mode: 1022 Hz (bin 67) at 1 MHz for the narrowband rows and 1007 Hz (bin 33) at 2 MHz for the wideband row. model/spectrum.py measures SNDR over the band and the worst of H2 to H9 inside it, with a Hann window, and tests/test_spectrum.py tests it on tones with known answers. One run, parameters of both modes included, took 13.7 s of one core in that CI run, and the Verilator record itself takes 0.06 s.
 
 PSRR comes from the front end's supply gains in .ac, with each phase's switches held static, put through the model as a 1 kHz VDD ripple. The circuit has no mismatch there, so it is symmetric and the figure (117.7 to 134.8 dB) is an optimistic bound that misses effects at the switching instants.
 
-The `agreement` bench runs the whole converter narrowband at 1 MHz with the predictor in d_cosim. RST_N is held for 20 cycles and released at 20.5 us, where a -3 dBFS 1 kHz sine starts from mid-scale, rising. The model then runs on the same sine with the corner's parameters and its noise off, and tools/code_diff.tcl takes the largest difference of the signed codes over the 200 cycles after the release. In runs while it was built, the codes were equal in 160 to 164 of the 200 cycles at each corner and 2 LSB apart in the others, one flipped decision each, with no shift or sign error between them, so the figure sits at its limit. The transistor run took 21.7 to 22.2 minutes a corner in the CI run, about 5.9 s a simulated cycle. A 0.3 rad start phase on the model alone gives 8 LSB against the mid-scale start, and tests/test_agreement.tcl keeps that case as a test of the bench.
+The `agreement` bench runs the whole converter narrowband at 1 MHz with the predictor in d_cosim. RST_N is held for 20 cycles and released at 20.5 us, where a -3 dBFS 1 kHz sine starts from mid-scale, rising. The model then runs on the same sine with the corner's parameters and its noise off, and tools/code_diff.tcl takes the largest difference of the signed codes over the 200 cycles after the release. In runs while it was built, the codes were equal in 160 to 164 of the 200 cycles at each corner and 2 LSB apart in the others, one flipped decision each, with no shift or sign error between them, so the figure sits at its limit. The transistor run took 24.2 to 24.6 minutes a corner in the CI run, about 6.6 s a simulated cycle. A 0.3 rad start phase on the model alone gives 8 LSB against the mid-scale start, and tests/test_agreement.tcl keeps that case as a test of the bench.
 
 `make sweeps` runs the model's SNDR against input level in both modes at tt, ss_cold and ff_hot, outside CI, and writes doc/sweeps.md and doc/plots/sndr_vs_level.png. At tt, without mismatch, SNDR peaks at 86.3 dB (narrowband) and 84.8 dB (wideband) at -1 dBFS, and stays above 70 dB down to about -17 dBFS. At 0 dBFS the tone's peaks pass the predictor's clamp at 31 LSB and SNDR falls to 42 dB. `make model-plot` plots the narrowband spectrum of the sample with the lowest SNDR at ss_cold.
 
@@ -153,7 +151,7 @@ The reset test (benches/logic/reset_tb.sv) starts the predictor from power-up wi
 
 ## CI time
 
-The `.ci/run` above took 37 minutes (2240 s) on 8 cores, from the package step to the end of the unit array's run, and ended SIGNOFF PASS for both configurations. The spec check took 2033 s and the faults 188 s. Its critical path is the six whole-converter runs: the track bench took 28 to 29 minutes a corner (7.7 to 8.1 s a simulated cycle, against 6.2 to 6.4 s when it had the cores to itself beside shorter runs) and the agreement bench 22 minutes a corner, with the eight cores full for most of the run. That is over the 30 minutes that CI aims at. The agreement record is fixed at 200 cycles after 20 in reset, and the track record was already shortened from 245 to 217 cycles (see the design notes), so the rest of the gap would have to come from the whole-converter runs' time per cycle, which was not attempted.
+The `.ci/run` above took 39.5 minutes (2367 s) on 8 cores, from the package step to the end of the unit array's run, and ended SIGNOFF PASS for both configurations. The spec check took 2152 s and the faults 193 s. Its critical path is the six whole-converter runs: the track bench took 29 to 30 minutes a corner (7.9 to 8.3 s a simulated cycle, against 6.2 to 6.4 s in earlier CI runs without the agreement bench) and the agreement bench 24 to 25 minutes a corner, with the eight cores full for most of the run. That is over the 30 minutes that CI aims at. An earlier clean-clone run of commit efeaf7e, whose wideband SNDR row judged tt alone, took 37 minutes (2240 s) with the same verdicts and otherwise the same figures. The agreement record is fixed at 200 cycles after 20 in reset, and the track record was already shortened from 245 to 217 cycles (see the design notes), so the rest of the gap would have to come from the whole-converter runs' time per cycle, which was not attempted.
 
 ## Sign-off
 

@@ -63,14 +63,14 @@ so the predictor p follows x with first-order shaped error, and its mean is exac
 
 ## Performance
 
-Every figure below is the worst over the three sign-off corners: typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, -40 C, high resistors and capacitors) and fast-hot (ff, 1.98 V, 85 C, low resistors and capacitors). Rows with mismatch take 8 fixed-seed samples at each corner. The source says what was simulated. "Model" is the real-number model with its parameters from block simulations of the same corner and sample. "Extracted array" is a transistor simulation of the schematic blocks with the unit array as drawn and extracted (capacitance only). "Schematic" leaves the array out or as its load. "RTL" and "routed" are the predictor's own checks. Run [CI] is `signoff run` of signoff/rodvoiceadc.toml and signoff/unit_array.toml in `.ci/run` on a clean clone of commit efeaf7e on 2026-12-23 (started 13:30 UTC), and every figure without another run named comes from it.
+Every figure below is the worst over the three sign-off corners: typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, -40 C, high resistors and capacitors) and fast-hot (ff, 1.98 V, 85 C, low resistors and capacitors). Rows with mismatch take 8 fixed-seed samples at each corner. The source says what was simulated. "Model" is the real-number model with its parameters from block simulations of the same corner and sample. "Extracted array" is a transistor simulation of the schematic blocks with the unit array as drawn and extracted (capacitance only). "Schematic" leaves the array out or as its load. "RTL" and "routed" are the predictor's own checks. Run [CI] is `signoff run` of signoff/rodvoiceadc.toml and signoff/unit_array.toml in `.ci/run` on a clean clone of commit ff03813 on 2026-12-23 (started 14:13 UTC), and every figure without another run named comes from it.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| SNDR, -3 dBFS 1022 Hz, narrowband 300 to 3400 Hz (sndr) | at least 70 dB | 78.4 dB | ss_cold, sample 3 | model, extracted array |
+| SNDR, -3 dBFS 1022 Hz, narrowband 300 to 3400 Hz (sndr) | at least 70 dB | 78.4 dB | ss_cold, sample 3 | model, extracted array, noise estimated from .noise |
 | Worst harmonic, H2 to H9 in the band (worst_harmonic) | at most -73 dBc | -81.0 dBc | ff_hot, sample 3 | model, extracted array |
-| Narrowband SNDR, stretch (sndr_stretch) | at least 74 dB | 78.4 dB | ss_cold, sample 3 | model, extracted array |
-| SNDR, -3 dBFS 1007 Hz, wideband 50 to 7000 Hz, project row (sndr_wide) | at least 70 dB | 77.6 dB | ss_cold | model, extracted array; `signoff sim ... model` at ss_cold and ff_hot, 8 samples, outside CI ([CI] judged tt alone, 79.7 dB) |
+| Narrowband SNDR, stretch (sndr_stretch) | at least 74 dB | 78.4 dB | ss_cold, sample 3 | model, extracted array, noise estimated from .noise |
+| SNDR, -3 dBFS 1007 Hz, wideband 50 to 7000 Hz, project row (sndr_wide) | at least 70 dB | 77.6 dB | ss_cold, sample 3 | model, extracted array, noise estimated from .noise |
 | PSRR, 1 kHz VDD ripple, stretch (psrr_stretch) | at least 60 dB | 117.7 dB | ff_hot | model with supply gains from .ac of the front end, no mismatch |
 | Model against transistors, largest code difference over 200 cycles (model_agreement) | at most 2 LSB | 2 LSB | every corner | model and extracted array |
 | 6-bit DAC INL (dac_inl) | at most 0.02 LSB | 0.0034 LSB | ff_hot, sample 2 | extracted array |
