@@ -151,7 +151,7 @@ The reset test (benches/logic/reset_tb.sv) starts the predictor from power-up wi
 
 ## CI time
 
-The `.ci/run` above took 39.5 minutes (2367 s) on 8 cores, from the package step to the end of the unit array's run, and ended SIGNOFF PASS for both configurations. The spec check took 2152 s and the faults 193 s. Its critical path is the six whole-converter runs: the track bench took 29 to 30 minutes a corner (7.9 to 8.3 s a simulated cycle, against 6.2 to 6.4 s in earlier CI runs without the agreement bench) and the agreement bench 24 to 25 minutes a corner, with the eight cores full for most of the run. That is over the 30 minutes that CI aims at. An earlier clean-clone run of commit efeaf7e, whose wideband SNDR row judged tt alone, took 37 minutes (2240 s) with the same verdicts and otherwise the same figures. The agreement record is fixed at 200 cycles after 20 in reset, and the track record was already shortened from 245 to 217 cycles (see the design notes), so the rest of the gap would have to come from the whole-converter runs' time per cycle, which was not attempted.
+The `.ci/run` above took 39.5 minutes (2367 s) on 8 cores, from the package step to the end of the unit array's run, and ended SIGNOFF PASS for both configurations. The spec check took 2152 s and the faults 193 s. Its critical path is the six whole-converter runs: the track bench took 29 to 30 minutes a corner (7.9 to 8.3 s a simulated cycle, against 6.2 to 6.4 s in earlier CI runs without the agreement bench) and the agreement bench 24 to 25 minutes a corner, with the eight cores full for most of the run. That is over the 30 minutes that CI aims at. An earlier clean-clone run of commit efeaf7e, whose wideband SNDR row judged tt alone, took 37 minutes (2240 s) with the same verdicts and otherwise the same figures. A later clean-clone run of commit 6701584, which changes only this README and the datasheet, took 45.5 minutes (2729 s) with nothing else running, with the same verdicts and figures. Its whole-converter runs were slower (track 32 to 34 minutes, agreement 28 minutes a corner), so the time of one run varies by about 15% on this machine. The agreement record is fixed at 200 cycles after 20 in reset, and the track record was already shortened from 245 to 217 cycles (see the design notes), so the rest of the gap would have to come from the whole-converter runs' time per cycle, which was not attempted.
 
 ## Sign-off
 
