@@ -264,7 +264,7 @@ proc write_record {name codes {step 0.3} {input sine_at}} {
 }
 
 proc load {path} {
-    return [bench eval [list read_record $path {time v(vin) v(pred5) v(pred4) v(pred3) v(pred2) v(pred1) v(pred0) v(dout)}]]
+    return [bench eval [list record::read $path {time v(vin) v(pred5) v(pred4) v(pred3) v(pred2) v(pred1) v(pred0) v(dout)}]]
 }
 
 set mixed {0 0 1 -1 -2 5 -17 31 -31 0 16 -16}
@@ -319,7 +319,7 @@ test codes-empty {an empty record} -body {
 } -returnCodes error -match glob -result "*is empty*"
 
 test codes-no-dout {a record without DOUT} -body {
-    bench eval [list read_record $mixed_path {time v(vin) v(pred5) v(ovl)}]
+    bench eval [list record::read $mixed_path {time v(vin) v(pred5) v(ovl)}]
 } -returnCodes error -match glob -result "*no column v(ovl)*"
 
 set flat [lrepeat 60 0]

@@ -1,6 +1,7 @@
 # Model agreement: the whole converter on transistors against the model on one sine record
 
 set project_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $project_root tools record.tcl]
 
 # Record
 # Cycle k runs from k*T, with phi1 (CLK high) from k*T + T/4 to k*T + 3T/4.
@@ -20,8 +21,6 @@ set input_phase 1.0
 
 # VIN read back from the transistor record may differ from the model's input by this
 set input_tolerance_lsb 0.01
-
-set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
 proc release_time {} {
     global reset_cycles period
@@ -51,128 +50,15 @@ proc write_model_input {path cycles {start_phase 0.0}} {
     close $handle
 }
 
-# Transistor record
-# Columns as ngspice's wrdata writes them with wr_vecnames and wr_singlescale.
-proc read_record {path wanted} {
-    global number_pattern
-    if {[catch {open $path r} handle]} {
-        error "can't read the transistor record: $handle"
-    }
-    set header ""
-    set line_number 0
-    while {[gets $handle line] >= 0} {
-        incr line_number
-        if {[string trim $line] ne ""} {
-            set header [string tolower [regexp -all -inline {\S+} $line]]
-            break
-        }
-    }
-    if {$header eq ""} {
-        close $handle
-        error "$path is empty"
-    }
-    if {[lindex $header 0] ne "time"} {
-        close $handle
-        error "$path: line $line_number is not a header starting with 'time'"
-    }
-    set columns {}
-    foreach name $wanted {
-        set where [lsearch -exact $header $name]
-        if {$where < 0} {
-            close $handle
-            error "$path has no column $name"
-        }
-        lappend columns $where
-    }
-    set width [llength $header]
-    set record [dict create]
-    foreach name $wanted {
-        dict set record $name {}
-    }
-
-    set previous ""
-    while {[gets $handle line] >= 0} {
-        incr line_number
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} continue
-        if {[llength $fields] != $width} {
-            close $handle
-            error "$path: line $line_number has [llength $fields] fields, not $width"
-        }
-        foreach field $fields {
-            if {![regexp $number_pattern $field]} {
-                close $handle
-                error "$path: line $line_number holds '$field', which is not a number"
-            }
-        }
-        set time [lindex $fields 0]
-        if {$previous ne "" && $time < $previous} {
-            close $handle
-            error "$path: time goes back at line $line_number"
-        }
-        set previous $time
-        foreach name $wanted where $columns {
-            dict lappend record $name [lindex $fields $where]
-        }
-    }
-    close $handle
-    if {[llength [dict get $record time]] < 2} {
-        error "$path holds fewer than two data lines"
-    }
-    return $record
-}
-
-# Linear interpolation, the later of two equal times winning
-proc sample {record name time} {
-    set times [dict get $record time]
-    set values [dict get $record $name]
-    # 1 ps of slack keeps a read at the very end of the record from failing on rounding
-    if {$time < [lindex $times 0] - 1e-12 || $time > [lindex $times end] + 1e-12} {
-        error "the transistor record ends at [lindex $times end] s, before $time s"
-    }
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $time} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set t0 [lindex $times $low]
-    set t1 [lindex $times $high]
-    set v0 [lindex $values $low]
-    set v1 [lindex $values $high]
-    if {$t1 <= $t0 || $time >= $t1} {
-        return $v1
-    }
-    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-}
-
-# A level between a quarter and three quarters of the supply is still moving,
-# so no bit is made up from it.
-proc logic_level {record name time cycle vdd} {
-    set level [sample $record $name $time]
-    if {$level > 0.25 * $vdd && $level < 0.75 * $vdd} {
-        error "$name is at $level V at $time s (cycle $cycle), so it is not settled"
-    }
-    return [expr {$level > 0.5 * $vdd}]
-}
-
 # Signed code and DOUT of each cycle, PRED[5] = 1 being negative
 proc transistor_codes {record cycles vdd} {
     global period read_phase
     set codes {}
     for {set cycle 0} {$cycle < $cycles} {incr cycle} {
         set time [expr {($cycle + $read_phase) * $period}]
-        set magnitude 0
-        foreach bit {4 3 2 1 0} {
-            set magnitude [expr {2 * $magnitude + [logic_level $record v(pred$bit) $time $cycle $vdd]}]
-        }
-        set negative [logic_level $record v(pred5) $time $cycle $vdd]
-        set dout [logic_level $record v(dout) $time $cycle $vdd]
-        lappend codes [list $cycle [expr {$negative ? -$magnitude : $magnitude}] $dout]
+        set code [record::pred_code $record $time $cycle $vdd]
+        set dout [record::logic_level $record v(dout) DOUT $time $cycle $vdd]
+        lappend codes [list $cycle $code $dout]
     }
     return $codes
 }
@@ -184,7 +70,7 @@ proc check_input {record cycles vrefp vrefn} {
     set middle [expr {($vrefp + $vrefn) / 2.0}]
     for {set cycle 0} {$cycle < $cycles} {incr cycle} {
         set time [expr {($cycle + $input_phase) * $period}]
-        set recorded [expr {([sample $record v(vin) $time] - $middle) / $lsb}]
+        set recorded [expr {([record::sample $record v(vin) $time] - $middle) / $lsb}]
         set expected [input_lsb $cycle]
         if {abs($recorded - $expected) > $input_tolerance_lsb} {
             error [format "VIN of the deck is %.4f LSB at cycle %d where the model takes %.4f LSB" \
@@ -268,7 +154,7 @@ proc run_transistors {folder cycles} {
     puts [format "agreement: transistor run of %d cycles took %.0f s, %.2f s a cycle" \
         $cycles $seconds [expr {$seconds / $cycles}]]
 
-    set record [read_record [file join $folder agreement.dat] \
+    set record [record::read [file join $folder agreement.dat] \
         {time v(vin) v(pred5) v(pred4) v(pred3) v(pred2) v(pred1) v(pred0) v(dout)}]
     check_input $record $cycles $env(SIGNOFF_VREFP) $env(SIGNOFF_VREFN)
     set path [file join $folder codes.txt]

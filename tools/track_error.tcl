@@ -11,6 +11,7 @@ proc usage {} {
 }
 
 set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+source [file join [file dirname [file normalize [info script]]] record.tcl]
 
 proc positive {name value} {
     if {![regexp $::number_pattern $value] || $value <= 0} {
@@ -68,112 +69,19 @@ if {$vdd eq ""} {
 }
 
 # Record
-# A record can hold a million lines, so this runs as a procedure, and a line
-# of plain number characters is taken as a list and checked field by field
-# only where it fails.
-proc read_record {data} {
-    upvar #0 values values
-    global number_pattern
-    set wanted {time v(vin) v(vrefp) v(vrefn) v(pred5) v(pred4) v(pred3) v(pred2) v(pred1) v(pred0)}
-    if {[catch {open $data r} handle]} {
-        fail "can't read the record: $handle"
-    }
-    set line_number 0
-    set header ""
-    while {[gets $handle line] >= 0} {
-        incr line_number
-        if {[string trim $line] ne ""} {
-            set header [string tolower [regexp -all -inline {\S+} $line]]
-            break
-        }
-    }
-    if {$header eq ""} {
-        close $handle
-        fail "$data is empty"
-    }
-    if {[lindex $header 0] ne "time"} {
-        close $handle
-        fail "$data: line $line_number is not a header starting with 'time' (write it with wr_vecnames and wr_singlescale)"
-    }
-    set columns {}
-    foreach name $wanted {
-        set where [lsearch -exact $header $name]
-        if {$where < 0} {
-            close $handle
-            fail "$data has no column $name"
-        }
-        lappend columns $where
-    }
-    set width [llength $header]
-    set lists [lrepeat [llength $wanted] {}]
-
-    set previous ""
-    while {[gets $handle line] >= 0} {
-        incr line_number
-        if {[regexp {[^-+0-9.eE \t\r]} $line] || [llength $line] != $width
-                || [lsearch -not -exact [lmap field $line {string is double -strict $field}] 1] >= 0} {
-            set fields [regexp -all -inline {\S+} $line]
-            if {![llength $fields]} continue
-            close $handle
-            if {[llength $fields] != $width} {
-                fail "$data: line $line_number has [llength $fields] fields, not $width"
-            }
-            foreach field $fields {
-                if {![regexp $number_pattern $field]} {
-                    fail "$data: line $line_number holds '$field', which is not a number"
-                }
-            }
-            fail "$data: can't read line $line_number"
-        }
-        set time [lindex $line 0]
-        if {$previous ne "" && $time < $previous} {
-            close $handle
-            fail "$data: time goes back at line $line_number ($time s after $previous s)"
-        }
-        set previous $time
-        set index 0
-        foreach where $columns {
-            lset lists $index end+1 [lindex $line $where]
-            incr index
-        }
-    }
-    close $handle
-    foreach name $wanted list $lists {
-        set values($name) $list
-    }
+set wanted {time v(vin) v(vrefp) v(vrefn) v(pred5) v(pred4) v(pred3) v(pred2) v(pred1) v(pred0)}
+if {[catch {record::read $data $wanted} record]} {
+    fail $record
 }
-
-read_record $data
-set times $values(time)
-set count [llength $times]
-if {$count < 2} {
-    fail "$data holds $count data lines"
-}
+set times [dict get $record time]
 set start [lindex $times 0]
 set end [lindex $times end]
 
-# Linear interpolation
-# Equal times can follow each other at a breakpoint, and the later one wins.
 proc sample {name time} {
-    upvar #0 times times values values
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $time} {
-            set low $middle
-        } else {
-            set high $middle
-        }
+    if {[catch {record::sample $::record $name $time} value]} {
+        fail $value
     }
-    set t0 [lindex $times $low]
-    set t1 [lindex $times $high]
-    set v0 [lindex $values($name) $low]
-    set v1 [lindex $values($name) $high]
-    if {$t1 <= $t0 || $time >= $t1} {
-        return $v1
-    }
-    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+    return $value
 }
 
 # Input in LSB
@@ -187,25 +95,15 @@ proc input_lsb {time} {
     return [expr {($vin - ($vrefp + $vrefn) / 2.0) / (($vrefp - $vrefn) / 64.0)}]
 }
 
-# Predictor code, PRED[5] = 1 is negative
-# A bit between a quarter and three quarters of the supply is still moving,
-# so the phase is wrong for this record and no code is made up.
+# Predictor code
+# A bit that is still moving at the read time means the phase is wrong for
+# this record, and no code is made up.
 proc code {cycle} {
     global period phase vdd
-    set time [expr {$phase + $cycle * $period}]
-    set magnitude 0
-    foreach bit {4 3 2 1 0} {
-        set level [sample v(pred$bit) $time]
-        if {$level > 0.25 * $vdd && $level < 0.75 * $vdd} {
-            fail "PRED\[$bit\] is at $level V at $time s (cycle $cycle), so PRED is not settled at this phase"
-        }
-        set magnitude [expr {2 * $magnitude + ($level > $vdd / 2.0)}]
+    if {[catch {record::pred_code $::record [expr {$phase + $cycle * $period}] $cycle $vdd} value]} {
+        fail $value
     }
-    set level [sample v(pred5) $time]
-    if {$level > 0.25 * $vdd && $level < 0.75 * $vdd} {
-        fail "PRED\[5\] is at $level V at $time s (cycle $cycle), so PRED is not settled at this phase"
-    }
-    return [expr {$level > $vdd / 2.0 ? -$magnitude : $magnitude}]
+    return $value
 }
 
 # Judged cycles
