@@ -7,7 +7,8 @@
 Xlogic lclk dec rst_n nc_dout nc_pol nc_mag0 nc_mag1 nc_mag2 nc_mag3 nc_mag4 nc_ovl vdd 0 predictor_gates
 
 * CLK starts high and falls at tclk/4. Two phi2 of overload precede the phi1
-* from 875 ns, in which CIRST fires.
+* from 875 ns, in which CIRST fires, and the record ends just after that
+* phi1. One phi2 would leave 38 LSB of windup against 49 LSB at tt.
 .param tclk = 500n
 .param lsb_vd = '2*(vrefp - vrefn)/64'
 .param t21 = '7*tclk/4 - 50n'
@@ -36,7 +37,11 @@ Vovl ovl_src 0 pwl(0 0 {3*tclk/2} 0 {3*tclk/2 + 2n} {vdd})
 .ic v(xfe.xint.xloop.cibp) = {vdd} v(xfe.xint.xloop.ciap) = 0
 .ic v(xfe.xint.xloop.cibn) = 0 v(xfe.xint.xloop.cian) = {vdd}
 
-.tran 0.1n {9*tclk/4 + 40n}
+* KLU only, since device bypass changed the windup from 49 to 71 LSB
+.option klu
+
+* No step cap, since the windup and the residual are read on flat plates
+.tran {tclk} {9*tclk/4 + 10n}
 
 .control
 save p1e cirst vdd xfe.xint.xloop.ciap xfe.xint.xloop.cibp xfe.xint.xloop.cian xfe.xint.xloop.cibn

@@ -6,12 +6,13 @@
 * the predictor's gates load LCLK and DEC; their outputs are left open
 Xlogic lclk dec rst_n nc_dout nc_pol nc_mag0 nc_mag1 nc_mag2 nc_mag3 nc_mag4 nc_ovl vdd 0 predictor_gates
 
-* CLK rises at k*tclk + tclk/4. Cycle 2 is measured: phi1 from 1125 ns, phi2 from 1375 ns.
+* CLK rises at k*tclk + tclk/4. Cycle 1, the first after RST_N, is measured:
+* phi1 from 625 ns, phi2 from 875 ns. Cycle 2 moved no figure by more than 0.011 ns.
 .param tclk = 500n
 .param vcm = '(vrefp + vrefn) / 2'
 .param trel = 'tclk/2'
-.param t21 = '2*tclk + tclk/4 - 50n'
-.param t12 = '2*tclk + 3*tclk/4 - 50n'
+.param t21 = 'tclk + tclk/4 - 50n'
+.param t12 = 'tclk + 3*tclk/4 - 50n'
 .csparam t21 = {t21}
 .csparam t12 = {t12}
 
@@ -29,7 +30,12 @@ Vin vin_src 0 {vcm}
 * overload held, so CIRST fires in every phi1
 Vovl ovl_src 0 {vdd}
 
-.tran 0.1n {3*tclk - 50n}
+* KLU only. Device bypass moved the comparator's decision on its near-zero
+* input by 0.03 ns.
+.option klu
+
+* No step cap, since the edges set the step
+.tran {tclk} {2*tclk - 50n}
 
 .control
 save p1 p1b p1e p1eb p2 p2b p2e p2eb latch lclk cirst vdd xcmp.oa xcmp.ob

@@ -3,12 +3,15 @@
 .include $ROOT/benches/include/frontend_clocked.spice
 
 * CLK rises at k*tclk + tclk/4, and phi2 of cycle k ends at (k+1)*tclk + tclk/4.
-* RST_N is released in phi1 of cycle 20, as in the whole-converter benches.
+* The common mode needs RST_N held for 10 us, so RST_N is released in phi1 of
+* cycle 20, the first phi1 after that, as in the whole-converter benches.
+* The 16 cycles after the release put the final value six cycles past the
+* 10-cycle limit, and the record ends with the phi2 of the last sample.
 .param tclk = 500n
 .param vcm = '(vrefp + vrefn) / 2'
 .param trel = '20*tclk + tclk/2'
 .param ncycles = 16
-.param tstop = 'trel + (ncycles + 0.5)*tclk'
+.param tstop = 'trel + (ncycles - 0.25)*tclk'
 .param vstart = 0
 .csparam tclk = {tclk}
 .csparam trel = {trel}
@@ -29,6 +32,9 @@ Vin vin_src 0 {vcm}
 .param magh_level = 0
 Vovl ovl_src 0 0
 
+* KLU only, since device bypass moved the common mode by 0.6 mV
+.option klu
+
 * OTA outputs, CMFB control and CMFB capacitor plates at one rail
 .ic v(outp)={vstart} v(outn)={vstart} v(xfe.xint.cmfb)={vstart}
 + v(xfe.xint.xloop.xcmfb.rpt)={vstart} v(xfe.xint.xloop.xcmfb.rpb)={vstart}
@@ -46,7 +52,8 @@ foreach high 1 0
     alterparam vstart = 0
   end
   reset
-  tran 1n $&tstop 0 5n
+  * No step cap, since every sample sits in the slow end of a phi2
+  tran $&tclk $&tstop
 
   * Common mode 5 ns before each phi2 ends. Sample k is taken k + 0.75
   * cycles after the release, so a last sample outside 1 mV of the final

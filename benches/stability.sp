@@ -102,18 +102,44 @@ let pm_deg = 180 + dm_phase
 let dm_ugf_mhz = dm_ugf/1e6
 echo "pm_deg = $&pm_deg"
 echo "dm_ugf_mhz = $&dm_ugf_mhz"
+* low-frequency gain, and every unity crossing of the sweep
+meas ac dm_gain_10k_db find dm_db at=10e3
+let above = dm_db gt 0
+let dm_unity_crossings = 0
+let k = 1
+while k < length(above)
+  if above[k] ne above[k - 1]
+    let dm_unity_crossings = dm_unity_crossings + 1
+  end
+  let k = k + 1
+end
+echo "dm_unity_crossings = $&dm_unity_crossings"
 setplot ac3
 let cvx2 = ac4.cix
 let cii2 = ac4.cii
 let tcm = -1/(1 - 1/(2*(cvi*cvx2 - cvx*cii2) + cvx + cii2))
 let cm_db = db(tcm)
 let cm_ph = 180/pi*cph(tcm)
+* At ss and 1.62 V the Ci switches make the output load resistive above a few
+* MHz, and the gain levels off just above unity there. The one crossing is then
+* near 200 MHz, so the count below shows that the margin is read at the only one.
 meas ac cm_ugf when cm_db=0 fall=1
 meas ac cm_phase find cm_ph when cm_db=0 fall=1
 let cm_pm_deg = 180 + cm_phase
 let cm_ugf_mhz = cm_ugf/1e6
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
+meas ac cm_gain_10k_db find cm_db at=10e3
+let above = cm_db gt 0
+let cm_unity_crossings = 0
+let k = 1
+while k < length(above)
+  if above[k] ne above[k - 1]
+    let cm_unity_crossings = cm_unity_crossings + 1
+  end
+  let k = k + 1
+end
+echo "cm_unity_crossings = $&cm_unity_crossings"
 
 .endc
 .end
