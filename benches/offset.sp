@@ -32,6 +32,9 @@ Xfe vin vrefp vrefn outp outn p1 p1b p1e p1eb p2 p2b p2e p2eb cirst cirstb rst r
 + 0 vdd dx dxb 0 0 0 0 0 ibias 0 vdd 0 frontend
 Xcmp outn outp latch rstb dec decb vdd 0 comparator
 
+* KLU cuts the run by about 40% and moves the figure by 0.01 uV. Device
+* bypass is left out, since it moved the figure by up to 1.9 uV.
+.option klu
 .tran 10n {16*tclk}
 
 .control
