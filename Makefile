@@ -3,6 +3,17 @@
 SHELL := /bin/bash
 export TMPDIR := /tmp
 
+# kit and flow locations, exported to signoff and the scripts it runs
+PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
+
+ifneq ($(filter-out clean flow-clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech),)
+$(error PDK_ROOT=$(PDK_ROOT) holds no sky130A kit: set PDK_ROOT to the folder that holds sky130A)
+endif
+endif
+
 BUILD     := build
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(abspath $(BUILD))/xschem_home
@@ -42,7 +53,9 @@ build: netlists logic logic-bench model
 unit-test: model
 	tclsh tests/test_track_error.tcl
 	tclsh tests/test_flow_report.tcl
-	tclsh tests/test_agreement.tcl
+	tclsh tests/test_track.tcl
+	tclsh tests/test_rails.tcl
+	tclsh tests/test_offset_codes.tcl
 
 # every configuration runs even after one fails, and any failure fails the target
 signoff: build

@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Released from reset into x = 27 LSB the linear loop winds u up to about 350 LSB while the OTA swings 13 to 30 LSB, so acquisition depends on the clip level, and at VREFP an offset winds the integrator into the rail.
      - high
      - Overload rule in the count control. After 10 equal decisions in a row, ovl closes the Ci reset switch in the next phi1 (during LCLK and its 10 ns late copy).
-     - track bench (acquisition from reset to x = -27.7). Logic testbench cases overload (ovl after exactly ten equal decisions and again after twenty, never after nine), clamp_high and clamp_low (input at the rails). The model runs the predictor RTL itself, overload rule included. The plan's 1,000-cycle model runs at each rail followed by a ramp were not built.
+     - track bench (acquisition from reset to x = -27.7). Logic testbench cases overload (ovl after exactly ten equal decisions and again after twenty, never after nine), clamp_high and clamp_low (input at the rails). The model runs the predictor RTL itself, overload rule included. The rails bench runs the plan's 1,000 model cycles at each rail followed by a ramp (see E3).
    * - R2
      - The 0.02 LSB INL row does not protect the -73 dBc harmonic row. A 0.52 fF error on the 8-unit bit meets INL (0.011 LSB) and still gives an in-band third harmonic of -70 dBc.
      - high
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Model agreement sat at its 2 LSB limit once model noise or a ringing acquisition was allowed.
      - medium
      - Agreement run with model noise off and a sine starting at its mid-scale crossing on reset release, with the corner's clip level and comparator offset.
-     - agreement bench at tt, ss_cold and ff_hot, with the model's noise off and the sine starting at its mid-scale crossing on the release of RST_N. tests/test_agreement.tcl keeps the model-against-model case with a 0.3 rad start phase (8 LSB against the mid-scale start).
+     - The separate agreement run was replaced by the whole-converter run of the track bench at tt, ss_cold and ff_hot (see E2 and E5): the model runs with its noise off on the record's own VIN, so the start phase of a sine no longer enters. tests/test_track.tcl tests the code comparison and the replay on synthetic records.
    * - R6
      - A late decision could reach the magnitude flip-flops differently and split the count, and gate-delay gaps shrink by 2.7 from ss_cold to ff_hot.
      - medium
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The CPU budget left out the planted faults and underestimated model runs.
      - medium
      - Faults are aimed at short benches, and the first whole-converter run records its seconds per cycle.
-     - README records the seconds per cycle of the track and agreement benches, the seconds of one model run and the time of the whole CI run.
+     - README records the seconds per cycle of the whole-converter run, the seconds of one model run, the CPU minutes of each bench and the time of the whole CI run on two cores (see E5).
    * - R10
      - At VREFP DOUT is 1 every cycle while PRED holds 31, so a decimator integrating DOUT drifts.
      - low
@@ -117,3 +117,43 @@ The first cut met every built row at the three sign-off corners on schematics. A
      - low
      - tools/install_packages.sh installs the Debian packages (python3-matplotlib among them), and both .ci/run and `make run` call it.
      - .ci/run on a clean clone.
+
+Review of the signed-off design
+-------------------------------
+
+A review of the signed-off design ran the benches at the edges of the specification's ranges and timed CI on two cores. Each row gives the finding, the fix and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At ff, 1.62 V, 85 C the input gates leaked 0.3 to 0.6 uA into VIN through the 1 kOhm source, so the offset read 0.443 mV at mid-scale and 0.757 mV at code -31, and moved with the supply by about 11 mV/V. The off LVT PMOS of each sampling half had its gate at VDD and its source at VREFP, held off by 0.12 V.
+     - medium
+     - Longer sampling gates (NMOS L = 0.3 um, PMOS L = 0.7 um, both LVT) and standard-Vt devices for the reference switches of the input half (design notes).
+     - offset_codes bench, row offset_codes at every corner with VDD at 1.62 V (codes -31, 0 and +31 with VIN at the code), row input_switch_ron at every corner, and row psrr_low_supply (stretch) at ff_hot with VDD at 1.62 V.
+   * - E2
+     - The agreement row compared codes, and one flipped decision is 2 LSB, so it sat at its limit and could not see an error at the scale of the harmonic rows (a -73 dBc harmonic at -3 dBFS is about 0.005 LSB).
+     - medium
+     - The whole-converter run reads the integrator state at each LATCH edge and replays each cycle through the model from the transistors' own state, code and DOUT. The offset bench reads the front end's step at five codes against the model's charge equation, and the settling bench adds a case at the signal's peak.
+     - track bench at every corner (figures residual_mean_lsb, residual_rms_lsb and the cubic fit), row state_residual, which is pending at ss_cold (signoff/pending gives the cause). offset_codes bench and row transfer_agreement. Row integrator_settling takes the worse of the mid-scale and peak cases.
+   * - E3
+     - No run held VIN at a rail, though the datasheet says that a rail input cannot wind the integrator up.
+     - low
+     - The rails bench runs the model for 1,000 cycles at each rail and then a ramp back inside, in both modes.
+     - rails bench at every corner, rows rail_error and rail_recovery. The transistor offset at codes -31 and +31 comes from the offset_codes bench (E1). tests/test_rails.tcl tests the rail figures on synthetic records.
+   * - E4
+     - At ss with low resistors and capacitors the stability bench printed a common-mode unity-gain frequency of 164.7 MHz, against 8 to 11 MHz elsewhere, and it checked only the first falling crossing.
+     - low
+     - The bench prints each loop's gain at 10 kHz and its number of unity crossings. The design notes explain the 164.7 MHz crossing.
+     - stability bench at every corner, rows cm_loop_gain (at least 20 dB at 10 kHz) and cm_unity_crossing (exactly one). The passive crossings run from a configuration of their own outside CI (design notes).
+   * - E5
+     - `.ci/run` pinned to two cores took 163 minutes, over CI's 120.
+     - high
+     - One whole-converter run a corner instead of two, device bypass in that run, KLU and bypass in the offset decks, block records as long as their figures need, and time-outs at least twice each bench's run time.
+     - The clean-clone `taskset -c 0,1 bash .ci/run` recorded in the README, with the CPU minutes of each bench.

@@ -25,6 +25,19 @@ const int kNetCount = 16;
 // RST_N is held low for the first 20 cycles, as in the transistor benches
 const int kResetCycles = 20;
 
+const char* const kUsage =
+    "usage: rodvoiceadc_model +params=FILE +out=FILE MODE [+noise=0|1] [+seed=N]\n"
+    "modes:\n"
+    "  +input=FILE     one cycle a line, 'rst_n x' with x the input in LSB from mid-scale\n"
+    "                  at the cycle's end; writes 'cycle code dout ovl' a cycle\n"
+    "  +cycles=N +amplitude_dbfs=DB +signal_bin=BIN [+warmup=N] [+ripple_v=V +ripple_bin=BIN]\n"
+    "                  a coherent sine of N cycles after 20 reset cycles and the warm-up\n"
+    "  +replay=FILE    one phi2 a line, 'x_a x_b code dout state_v': the input in LSB at A's\n"
+    "                  and B's sampling instants, the signed code (-31 to 31) and DOUT applied\n"
+    "                  in that phi2, and the state OUTN - OUTP in volts before it; writes the\n"
+    "                  state in volts after that phi2, one a line, with the finite-gain leak\n"
+    "                  and without clip or noise\n";
+
 [[noreturn]] void fail(const std::string& message) {
     std::fprintf(stderr, "rodvoiceadc_model: %s\n", message.c_str());
     std::exit(1);
@@ -89,6 +102,36 @@ std::vector<Cycle> read_input(const std::string& path) {
     return cycles;
 }
 
+struct Replay {
+    double x_a, x_b;
+    int code;
+    int dout;
+    double state;
+};
+
+std::vector<Replay> read_replay(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) fail("cannot read replay " + path);
+    std::vector<Replay> steps;
+    std::string line;
+    int line_number = 0;
+    while (std::getline(file, line)) {
+        ++line_number;
+        std::istringstream fields(line);
+        std::string x_a, x_b, code, dout, state, extra;
+        if (!(fields >> x_a)) continue;
+        const std::string where = path + ":" + std::to_string(line_number);
+        if (!(fields >> x_b >> code >> dout >> state) || (fields >> extra)) fail(where + ": expected 'x_a x_b code dout state_v'");
+        const double code_value = number(code, where + " code");
+        if (code_value != std::floor(code_value) || code_value < -31.0 || code_value > 31.0) fail(where + ": code " + code + " is not an integer from -31 to 31");
+        if (dout != "0" && dout != "1") fail(where + ": dout " + dout + " is not 0 or 1");
+        steps.push_back({number(x_a, where + " x_a"), number(x_b, where + " x_b"), static_cast<int>(code_value), dout == "1",
+                         number(state, where + " state_v")});
+    }
+    if (steps.empty()) fail("replay " + path + " has no lines");
+    return steps;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -99,7 +142,11 @@ int main(int argc, char** argv) {
     const std::string params_path = plusarg(context.get(), "params", "");
     const std::string input_path = plusarg(context.get(), "input", "");
     const std::string out_path = plusarg(context.get(), "out", "");
-    if (params_path.empty() || out_path.empty()) fail("usage: +params=FILE (+input=FILE | +cycles=N ...) +out=FILE [+noise=0|1] [+seed=N]");
+    const std::string replay_path = plusarg(context.get(), "replay", "");
+    if (params_path.empty() || out_path.empty()) {
+        std::fputs(kUsage, stderr);
+        return 2;
+    }
     const bool noise_on = number(plusarg(context.get(), "noise", "0"), "+noise") != 0.0;
     const unsigned long seed = static_cast<unsigned long>(number(plusarg(context.get(), "seed", "1"), "+seed"));
 
@@ -120,6 +167,36 @@ int main(int argc, char** argv) {
     model->residual_pos = param(params, "ci_residual_pos_v");
     model->residual_neg = param(params, "ci_residual_neg_v");
     const double noise_rms = param(params, "noise_v_rms");
+    model->replay = 0;
+    model->replay_pol = 0;
+    model->replay_mag = 0;
+    model->replay_dout = 0;
+    model->replay_state = 0.0;
+
+    // Replay: each line sets the loop's state and code for one phi2, so no
+    // error carries from one line to the next
+    if (!replay_path.empty()) {
+        if (!input_path.empty()) fail("+replay and +input exclude each other");
+        const auto steps = read_replay(replay_path);
+        std::FILE* out = std::fopen(out_path.c_str(), "w");
+        if (!out) fail("cannot write " + out_path);
+        model->replay = 1;
+        model->noise_v = 0.0;
+        model->supply_charge = 0.0;
+        for (const auto& step : steps) {
+            model->x_a = step.x_a;
+            model->x_b = step.x_b;
+            model->replay_pol = step.code < 0;
+            model->replay_mag = static_cast<unsigned>(std::abs(step.code));
+            model->replay_dout = step.dout;
+            model->replay_state = step.state;
+            model->eval();
+            std::fprintf(out, "%.10e\n", model->integrated);
+        }
+        model->final();
+        if (std::fclose(out) != 0) fail("cannot write " + out_path);
+        return 0;
+    }
 
     // VDD ripple, for the PSRR run: a sine of +ripple_v volts on bin
     // +ripple_bin of the record, through the front end's supply charge

@@ -33,22 +33,33 @@ module rodvoiceadc_model #(
     input  real        residual_pos,
     input  real        residual_neg,
 
+    // one phi2 replayed from a given state, code and DOUT instead of the
+    // loop's own (the harness's +replay mode)
+    input  logic       replay,
+    input  logic       replay_pol,
+    input  logic [4:0] replay_mag,
+    input  logic       replay_dout,
+    input  real        replay_state,
+
     output logic       dec,
     output logic       dout,
     output logic       pol,
     output logic [4:0] mag,
     output logic       ovl,
-    output real        state
+    output real        state,
+    output real        integrated
 );
 
   // bottom-plate nets of the unit array, in the order of the harness
   localparam int AH = 0, AL = 1, BH = 2, BL = 3, DP0 = 4, DPX = 9, DN0 = 10, DNX = 15;
 
-  logic rst_n_logic;
-  real  lsb, vcm, swing;
-  real  diff_cap[NETS];
-  real  step[NETS];
-  real  charge, leak, start, integrated, clipped;
+  logic       rst_n_logic;
+  logic       dac_pol, dac_dout;
+  logic [4:0] dac_mag;
+  real        lsb, vcm, swing;
+  real        diff_cap[NETS];
+  real        step[NETS];
+  real        charge, leak, start, clipped;
 
   predictor u_predictor (
       .lclk (lclk),
@@ -71,6 +82,10 @@ module rodvoiceadc_model #(
   // DAC+ units fall by the reference span and the DAC- units rise, and the
   // stabilizing unit falls for DOUT = 1.
   always_comb begin
+    dac_pol  = replay ? replay_pol : pol;
+    dac_mag  = replay ? replay_mag : mag;
+    dac_dout = replay ? replay_dout : dout;
+
     lsb   = (vrefp - vrefn) / 64.0;
     vcm   = (vrefp + vrefn) / 2.0;
     swing = vrefp - vrefn;
@@ -80,10 +95,10 @@ module rodvoiceadc_model #(
     step[BH] = (vcm + x_b * lsb) - vrefp;
     step[BL] = (vcm + x_b * lsb) - vrefn;
     for (int k = 0; k < 5; k++) begin
-      step[DP0+k] = mag[k] ? (pol ? swing : -swing) : 0.0;
+      step[DP0+k] = dac_mag[k] ? (dac_pol ? swing : -swing) : 0.0;
       step[DN0+k] = -step[DP0+k];
     end
-    step[DPX] = dout ? -swing : swing;
+    step[DPX] = dac_dout ? -swing : swing;
     step[DNX] = -step[DPX];
 
     // differential charge into SP against SN (fC for fF and V), with what
@@ -101,7 +116,8 @@ module rodvoiceadc_model #(
   // a leak of the Ci voltage by cap_sp_total / (ci (1 + gain)) a cycle.
   always_comb begin
     leak = 1.0 / (1.0 + cap_sp_total / (ci * (1.0 + ota_gain)));
-    if (!rst_n_logic) start = (residual_pos + residual_neg) / 2.0;
+    if (replay) start = replay_state;
+    else if (!rst_n_logic) start = (residual_pos + residual_neg) / 2.0;
     else if (ovl) start = (state >= 0.0) ? residual_pos : residual_neg;
     else start = state;
     integrated = leak * (start + charge / ci) + noise_v;

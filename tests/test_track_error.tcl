@@ -1,10 +1,10 @@
-# Known-answer tests of tools/track_error.tcl
+# Known-answer tests of measure/track_error.tcl
 
 package require tcltest 2.5
 namespace import ::tcltest::test ::tcltest::cleanupTests
 
 set here [file dirname [file normalize [info script]]]
-set tool [file join [file dirname $here] tools track_error.tcl]
+set tool [file join [file dirname $here] measure track_error.tcl]
 set cases [file join $here cases]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] track_error_test_[pid]]
 file mkdir $scratch

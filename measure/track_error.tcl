@@ -6,7 +6,7 @@ proc fail {message} {
 }
 
 proc usage {} {
-    fail "usage: tclsh tools/track_error.tcl \[--data FILE\] --period SECONDS --phase SECONDS\
+    fail "usage: tclsh measure/track_error.tcl \[--data FILE\] --period SECONDS --phase SECONDS\
         --window FIRST:LAST \[--window FIRST:LAST ...\] \[--vdd VOLTS\]"
 }
 

@@ -137,3 +137,25 @@ proc record::pred_code {record time cycle vdd} {
     set negative [logic_level $record v(pred5) "PRED\[5\]" $time $cycle $vdd]
     return [expr {$negative ? -$magnitude : $magnitude}]
 }
+
+# Times at which a net rises through a level, interpolated between timepoints
+proc record::rising_crossings {record name level} {
+    set times [dict get $record time]
+    set values [dict get $record $name]
+    set crossings {}
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$previous_value < $level && $value >= $level} {
+            if {$time > $previous_time} {
+                lappend crossings [expr {$previous_time + ($time - $previous_time)
+                    * ($level - $previous_value) / ($value - $previous_value)}]
+            } else {
+                lappend crossings $time
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $crossings
+}

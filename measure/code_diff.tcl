@@ -6,7 +6,7 @@ proc fail {message} {
 }
 
 proc usage {} {
-    fail "usage: tclsh tools/code_diff.tcl \[--first CYCLE\] \[--cycles COUNT\] RECORD RECORD"
+    fail "usage: tclsh measure/code_diff.tcl \[--first CYCLE\] \[--cycles COUNT\] RECORD RECORD"
 }
 
 # Lines are 'cycle code ...' with integer fields, the code signed (-31 to +31)

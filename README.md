@@ -62,7 +62,7 @@ Phi1 (CLK high) auto-zeroes the OTA, fills sampling capacitor A from VIN and set
 | clkgen | xschem/clkgen.sch | non-overlapping phases, early phases, LATCH, LCLK timed by poly resistors and MIM capacitors, CIRST |
 | unit_array | xschem/unit_array.sch, layout/unit_array.tcl | 192 cap_mim_m3_1 units of 7 x 7 um, one instance each (schematic made by tools/gen_unit_array.tcl), drawn in Magic as a 12 x 16 common-centroid core with a dummy ring |
 | dac_switch | xschem/dac_switch.sch | bottom-plate switch of one DAC bit, one signed input |
-| input_switch | xschem/input_switch.sch | LVT transmission gates of one sampling capacitor |
+| input_switch | xschem/input_switch.sch | LVT transmission gates of one sampling capacitor, standard-Vt reference switches |
 | integrator | spice/integrator.spice | OTA, CMFB, auto-zero and Ci switches, Ci, Ci reset |
 | frontend | spice/frontend.spice | input switches, array, DAC switches, integrator |
 | rodvoiceadc_analog | spice/rodvoiceadc_analog.spice | the whole analog macro |
@@ -123,7 +123,7 @@ The `model` bench runs the parameters and then 65,536 cycles of a -3 dBFS tone i
 
 PSRR comes from the front end's supply gains in .ac, with each phase's switches held static, put through the model as a 1 kHz VDD ripple. The circuit has no mismatch there, so it is symmetric and the figure (117.7 to 134.8 dB) is an optimistic bound that misses effects at the switching instants.
 
-The `agreement` bench runs the whole converter narrowband at 1 MHz with the predictor in d_cosim. RST_N is held for 20 cycles and released at 20.5 us, where a -3 dBFS 1 kHz sine starts from mid-scale, rising. The model then runs on the same sine with the corner's parameters and its noise off, and tools/code_diff.tcl takes the largest difference of the signed codes over the 200 cycles after the release. In runs while it was built, the codes were equal in 160 to 164 of the 200 cycles at each corner and 2 LSB apart in the others, one flipped decision each, with no shift or sign error between them, so the figure sits at its limit. The transistor run took 24.2 to 24.6 minutes a corner in the CI run, about 6.6 s a simulated cycle. A 0.3 rad start phase on the model alone gives 8 LSB against the mid-scale start, and tests/test_agreement.tcl keeps that case as a test of the bench.
+The `track` bench (measure/track.tcl) runs the whole converter once at each corner, wideband at 2 MHz with the predictor in d_cosim, and takes three sets of figures from that one record. RST_N is held for 20 cycles, PRED acquires x = -27.7 LSB, holds it, steps to -5 LSB at 0.69 LSB a cycle and follows a ramp of 0.1 LSB a cycle through zero, and the record runs 221 cycles. The track error compares PRED's 4-cycle mean with the input over the DC hold and the ramp. The model then runs from reset on the record's own VIN with the corner's parameters and its noise off, and measure/code_diff.tcl takes the largest difference of the signed codes over the 201 cycles from the release (model_agreement). One flipped decision is 2 LSB, so that figure sees only whole decisions. The state residual looks closer. OUTN - OUTP is read at each LATCH edge, and each cycle is replayed through the model's charge equation (the harness's +replay mode) from the transistors' own state, code and DOUT, so no error carries from one cycle to the next. The residual, transistors less model in LSB of input, leaves out overload cycles and states beyond half the OTA's clip level. The charge on the sampling capacitors lags VIN at the source by about 24 ns, and measure/track.tcl fits that lag together with a cubic of VIN (measure/residual.tcl), since a delay of the input is not an error of the transfer. The row state_residual holds its rms to 0.05 LSB: a white error of that size puts 0.0042 LSB rms into the 7 kHz band, 71.7 dB under a -3 dBFS tone, so alone it would still hold the 70 dB rows. «RESIDUAL» tests/test_track.tcl tests the code comparison, the LATCH reading and the replay on synthetic records whose states follow the charge equation exactly, with known offsets, lags and cubics added.
 
 `make sweeps` runs the model's SNDR against input level in both modes at tt, ss_cold and ff_hot, outside CI, and writes doc/sweeps.md and doc/plots/sndr_vs_level.png. At tt, without mismatch, SNDR peaks at 86.3 dB (narrowband) and 84.8 dB (wideband) at -1 dBFS, and stays above 70 dB down to about -17 dBFS. At 0 dBFS the tone's peaks pass the predictor's clamp at 31 LSB and SNDR falls to 42 dB. `make model-plot` plots the narrowband spectrum of the sample with the lowest SNDR at ss_cold.
 
@@ -163,5 +163,7 @@ The build needs ngspice, xschem, Icarus Verilog, Verilator, Yosys, OpenROAD with
 
     make test    # netlists, logic, model, unit tests, then signoff run on each configuration
     make run     # the whole converter at typical, and build/track_tt.png from its record
+
+The Makefile takes /opt/pdk and /opt/orfs/flow when PDK_ROOT and FLOW_HOME are unset, and stops with a message naming the variable when either holds no kit or flow. The benches' measurement code (track error, wrdata records, code comparison, state residual, rail figures and DAC harmonics) is in measure/, and tools/ holds the generators, plots and install script.
 
 Both `make run` and `.ci/run` install the Debian packages they use (tcllib, patch, python3-numpy, python3-matplotlib and the like) with tools/install_packages.sh, and `.ci/run` then calls `make test`. `make logic-bench-run` runs the predictor's testbench and reset test, and `make flow` routes the predictor. `make sweeps` and `make model-plot` run the model outside CI, as above. `make crossings` runs each block's benches (all but the whole-converter and logic ones) at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md. `make layout-plot` renders doc/plots/unit_array.png from the built GDS.

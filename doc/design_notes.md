@@ -28,7 +28,7 @@ The first `signoff run` voided the dac_inl row, because the deck held the summin
 
 ## The 4 um unit left too little harmonic margin
 
-The array's INL design target is 0.004 LSB, because the sign-magnitude DAC is odd, so its bit errors land on the third harmonic inside the band. With 4 x 4 um units the schematic array gave 0.0056 LSB at tt sample 5 (0.0058 at ff_hot). We took the bit errors that dac_inl printed for the 8 tt samples (`signoff sim signoff/rodvoiceadc.toml dac_inl --corner tt --samples 8`) and ran the loop equations of the README on them for 65,536 cycles with a -3 dBFS sine on bin 67 (1022 Hz) at 1 MHz (`python3 tools/dac_harmonics.py build/signoff/rodvoiceadc.sim.dac_inl/spec/dac_inl`). These estimates come from the ideal loop with the schematic array's weights, without noise, OTA gain or clipping.
+The array's INL design target is 0.004 LSB, because the sign-magnitude DAC is odd, so its bit errors land on the third harmonic inside the band. With 4 x 4 um units the schematic array gave 0.0056 LSB at tt sample 5 (0.0058 at ff_hot). We took the bit errors that dac_inl printed for the 8 tt samples (`signoff sim signoff/rodvoiceadc.toml dac_inl --corner tt --samples 8`) and ran the loop equations of the README on them for 65,536 cycles with a -3 dBFS sine on bin 67 (1022 Hz) at 1 MHz (`python3 measure/dac_harmonics.py build/signoff/rodvoiceadc.sim.dac_inl/spec/dac_inl`). These estimates come from the ideal loop with the schematic array's weights, without noise, OTA gain or clipping.
 
 | tt sample | INL, 4 um (LSB) | worst harmonic, 4 um (dBc) | SNDR, 4 um (dB) | INL, 7 um (LSB) | worst harmonic, 7 um (dBc) | SNDR, 7 um (dB) |
 |---|---|---|---|---|---|---|
@@ -80,3 +80,139 @@ The model's first OTA deck swept the open-loop OTA in .dc, which took 0.8 s in p
 ## Icarus misread $isunknown on the predictor's outputs
 
 In the first cut of the logic testbench, Icarus 13 returned $isunknown({pol, mag}) as 1 with every bit known, so clean outputs counted as unknown. The testbench now tests for x and z with a reduction XOR, which Icarus evaluates correctly.
+
+## The state residual read the input at the wrong instant
+
+The first state residual of the whole-converter run (`signoff sim signoff/rodvoiceadc.toml track --corner tt`, extracted array, a scratch copy of the deck with device bypass) took VIN at the nominal ends of phi1 and phi2. It gave a mean of -0.026 LSB over the step from x = -27.7 to -5 (0.69 LSB a cycle) against -0.001 LSB over the DC hold, and a cubic fit whose curvature implied an H2 of -51 dBc at -3 dBFS. The error scaled with the input's slope, so it was a delay and not a transfer error. Reading VIN 20 ns earlier took the step's mean to -0.003 LSB. The charge on the sampling capacitors lags VIN at the source through the 1 kOhm source, the gates and the half-arrays (about 10 ns of RC with 827 Ohm gates), and the rest of the lag was not traced. measure/track.tcl now fits the lag together with the cubic of VIN (each cycle's sensitivity to the lag comes from a second replay 10 ns later, and the fit is repeated three times) and prints it as residual_input_lag_ns. On the same record that gave a lag of 24.1 ns, a residual of 0.0004 LSB mean and 0.023 LSB rms, and a curvature that implies -69.8 dBc of H2 and -78.5 dBc of H3. The curvature is poorly set by this record, whose input sits at -27.7 LSB or moves between -27.7 and +5 at two slopes, so a lag 1.6 ns shorter gives -77.1 dBc. The H2 figure is therefore a rough bound and no row judges it; the static transfer at five codes is the measure of curvature (offset_codes bench).
+
+## Device bypass in the whole-converter run
+
+Device bypass (`.option bypass=1`) was compared on the whole 221-cycle track record at tt with the extracted array, once each, from the same deck (`signoff sim signoff/rodvoiceadc.toml track --corner tt` and a scratch copy with the option added, sharing the cores with other runs). Without bypass the run took 31.5 CPU minutes and with it 21.9. PRED was equal in 217 of the 221 cycles. The other four (cycles 158 to 163) follow from one decision flipped in the ramp through zero: in the run with bypass the state at the LATCH edge of cycle 157 was 3.8 mV from zero. The track error went from 0.53 to 0.47 LSB, less than the 0.5 LSB that one flipped decision moves the 4-cycle mean, the largest code difference against the model stayed at 2 LSB in cycle 88, and the rms state residual (before its lag was fitted) went from 0.025 to 0.027 LSB. The whole-converter deck now runs with bypass.
+
+## The block benches simulated more than their figures read
+
+The clkgen, ci_reset and cm_startup benches had step caps (0.1 ns, 0.1 ns and 5 ns) and cycles that no figure read, and they took about 69 CPU-minutes of a CI run between them. Each was cut and compared at tt against its old form, one run each, with both forms simulating the same copy of the schematic netlists and the extracted array (`signoff sim` of scratch copies of the decks from a scratch configuration, CPU seconds from /usr/bin/time). A setting was kept only where every figure moved less than its resolution at that corner. We took the resolution of each figure from the precision it is quoted to: 0.01 ns for the phase gaps, the early-phase lead, the skew, the decision lead and the LATCH lag, 0.1 ns for the RC-timed LCLK and CIRST edges (capture, spacing, margin and CIRST width), 0.001 LSB for the Ci residual, 0.1 LSB for the windup, one cycle for the start-up counts and 0.1 mV for the common-mode levels.
+
+The clock generator's edges in the first cycle after RST_N are those of the second. In one run of the old deck the two cycles differed by at most 0.011 ns (CIRST width) and by at most 0.006 ns elsewhere, so the bench now measures cycle 1 and ends at 950 ns. None of its figures needs a small step either, since the edges set the step. KLU saved about a third (68.7 s with Sparse and 45.3 s with KLU, both at the default cap). Device bypass moved the comparator's decision by 0.03 to 0.04 ns in every run with it (its input is near zero in this bench, so the decision starts from microvolts), so bypass is left off.
+
+| clkgen figure (ns) | Old deck, cycle 2, 0.1 ns cap, Sparse | Cycle 1, default cap (19 ns), KLU |
+|---|---|---|
+| gap_ns | 4.590 | 4.592 |
+| gap_phi1_phi2_ns | 4.619 | 4.621 |
+| capture_delay_ns | 35.406 | 35.417 |
+| update_spacing_ns | 35.124 | 35.135 |
+| update_margin_ns | 178.206 | 178.183 |
+| early_ns | 5.489 | 5.486 |
+| latch_lag_ns | 1.321 | 1.322 |
+| cirst_width_ns | 29.605 | 29.646 |
+| decision_lead_ns | 8.520 | 8.525 |
+| early_rise_skew_ns | -0.033 | -0.034 |
+| CPU | 371.2 s | 45.3 s |
+
+The ci_reset bench needs both overload phi2 ahead of the CIRST pulse. After the first the windup is 37.7 LSB and after the second 48.9 LSB (tt, read in the old run), so one phi2 would change what the residual is measured after. Only the 30 ns after the pulse's phi1 went, with the 0.1 ns cap, since the windup and the residual are read on flat plates. Bypass changed the windup from 48.9 to 71.2 LSB and the residual from 0.0134 to 0.0154 LSB, so again KLU alone is used.
+
+| ci_reset figure | Old deck, 0.1 ns cap, Sparse | Default cap, KLU | Default cap, KLU and bypass |
+|---|---|---|---|
+| ci_residual_lsb | 0.0133597 | 0.0133599 | 0.0154239 |
+| ci_windup_lsb | 48.9194 | 48.9210 | 71.2025 |
+| cirst_width_ns | 29.603 | 29.568 | 29.609 |
+| CPU | 282.9 s | 70.9 s | 47.0 s |
+
+The cm_startup bench must hold RST_N for 10 us, because in reset the common mode settles through the VOCM divider with a time constant of about 1 us, and its counts start at the release. RST_N is therefore still released in phi1 of cycle 20, the first phi1 after 10 us, and the 16 cycles after the release stay, so the final value is read six cycles past the 10-cycle limit. Only the 0.75 cycle after the last sample went. The 5 ns cap was not what cost time, since each transient takes 34,000 to 36,000 time points either way, nearly all at the clock edges. KLU saved about a fifth. With bypass the common mode moved by 0.5 to 0.6 mV, half of the 1 mV band that the count uses, so bypass is left off here too.
+
+| cm_startup figure | Old deck, 5 ns cap, Sparse | Default cap, Sparse | Default cap, KLU | 5 ns cap, KLU and bypass |
+|---|---|---|---|---|
+| cm_start_vdd_cycles | 5 | 5 | 5 | 5 |
+| cm_final_vdd_mv | 931.297 | 931.274 | 931.274 | 930.664 |
+| cm_first_vdd_mv | 917.274 | 917.272 | 917.259 | 916.801 |
+| cm_start_vss_cycles | 5 | 5 | 5 | 5 |
+| cm_final_vss_mv | 931.316 | 931.274 | 931.285 | 930.678 |
+| cm_first_vss_mv | 917.237 | 917.234 | 917.204 | 916.616 |
+| CPU | 556.6 s | 554.7 s | 454.7 s | 376.5 s |
+
+A first round of these comparisons gave two values of the phase gap 0.016 ns apart and common-mode levels 0.4 mV apart between decks that should have agreed. The input switch netlist had been rebuilt between the runs, which moved P1B's fall by 15 ps. Every comparison above was then repeated on one frozen copy of the netlists.
+
+The three benches then ran at tt, ss_cold and ff_hot (`signoff sim signoff/rodvoiceadc.toml cm_startup --corner ss_cold` and the like, schematic blocks with the extracted array). Start-up took 5, 6 and 7 cycles from either rail, the Ci residual was 0.0134, 0.0104 and 0.0127 LSB, and the phase gap 4.59, 6.32 and 3.77 ns, with 2.99 ns at ff, 1.98 V, -40 C (`--at temp=-40`). One cm_startup run now takes about 7 CPU-minutes, one clkgen case 45 s and one ci_reset run 52 s, about 28 CPU-minutes for the three benches in a CI run against 69 before.
+
+## The common-mode loop's crossing moved to 165 MHz at ss
+
+The stability bench printed a common-mode unity-gain frequency of 164.7 MHz and 127.4 degrees of margin at ss, 1.62 V, -40 C with low resistors and capacitors (`signoff sim crossings/passives.toml stability --corner ss_cold_rc_low`, schematic), against 8 to 11 MHz elsewhere. The sign-off corner ss_cold, with high passives, does the same (215.4 MHz, 117.1 degrees, `signoff sim signoff/rodvoiceadc.toml stability --corner ss_cold`), so the passives are not the cause.
+
+The loop gain itself is ordinary up to a few megahertz. At ss_cold_rc_low it is 31.4 dB at 10 kHz, with its first pole near 300 kHz, and it falls at 20 dB a decade to about 5 dB at 10 MHz. There it levels off into a shelf 1.5 to 5 dB above unity up to about 100 MHz, with the phase coming back from -68 to -25 degrees, and it first falls through 0 dB at 164.7 MHz where the output node's own capacitance rolls it off. At tt and ff_hot the same shelf lies 11 to 17 dB below unity, so the crossing sits on the 20 dB a decade slope at 8 to 9 MHz.
+
+The shelf comes from the Ci switches. In phi2 each output reaches its Ci through two LVT transmission gates (W = 4 um NMOS, 8 um PMOS), whose gates see only 0.8 V of drive at 1.62 V with the plates at mid-supply. At ss_cold each conducts 0.30 mS against 1.63 mS at tt (3.3 kOhm against 0.61 kOhm). Above a few megahertz Ci and the sampling capacitors behind it are nearly a short, so the common-mode output load becomes these resistances, and the common-mode gain turns flat at gm times that resistance instead of falling. About half of the output's common-mode swing drops across each switch above 10 MHz at ss_cold, and only above 100 MHz at tt. The switch conductances differ by 14.7 dB, and the shelves by about 15 dB. At ss with 1.98 V the gates have more drive and the crossing is back at 9.6 MHz.
+
+The loop is stable at every corner and crossing we ran. The gain crosses unity exactly once between 10 kHz and 1 GHz. On the five curves we plotted (tt, ss_cold, ff_hot and both passive crossings) the phase stays above -86 degrees wherever the gain exceeds 0 dB, and above -70 degrees at ss, where it is -52.6 degrees at the crossing (ss_cold_rc_low). The common-mode start-up at that crossing took 5 cycles (doc/crossings.md). The margin at ss is read near 200 MHz, where the schematic carries only estimated wire loads, so it must be read again once the OTA and the switches are drawn. The bench now prints the loop gain at 10 kHz and the number of unity crossings for both loops, and the rows cm_loop_gain (at least 20 dB) and cm_unity_crossing (exactly one) hold them at every corner. At tt, ss_cold and ff_hot they read 37.3, 32.7 and 38.6 dB with one crossing, and the differential loop reads 54.3 to 54.9 dB with one crossing.
+
+## Where the rejected time points come from
+
+On the clkgen deck at tt (a scratch copy with KLU and a 10 ns cap, frozen netlists, `rusage all`), 578 of 2031 time points were rejected, 28% as on the whole converter. They are truncation-error rejections rather than Newton failures. A Newton failure cuts the step by 8, and the step grows by at most 2 between points, so the point accepted after one is at most a quarter of the step before it. Only 15 of the 1453 accepted steps are, and 10 of those sit at the sources' own breakpoints (the CLK and RST_N edges), so at most 5 Newton failures remain, near the LCLK edges. The other rejections are steps that grew by up to 2 across a quiet stretch and were refused at the start of the next internal edge. They gather in the 25 ns after each CLK edge, where the clock generator's delay chains and the front end's switches toggle, with about 245 accepted steps each.
+
+| Variant of the clkgen deck at tt | Rejected | Accepted | Figures |
+|---|---|---|---|
+| CLK edges 2 ns (bench as it is) | 578 | 1453 | reference |
+| CLK edges 0.5 ns | 583 | 1463 | gap, capture and LATCH lag within 0.003 ns |
+| CLK edges 5 ns | 584 | 1477 | gap, capture and LATCH lag within 0.003 ns |
+| trtol = 14 (default 7) | 398 | 1056 | CIRST width -0.40 ns |
+| itl4 = 40, and itl4 = 3 | 578 | 1453 | identical, so this build ignores itl4 |
+
+The bench's own edge rate therefore does not set them, since the clock generator makes its edges itself, and the looser truncation tolerance that removes a third of them costs 0.4 ns on the RC-timed CIRST edge. Neither is worth taking. Device bypass shortens each point but was rejected above, and Gear integration was slower on the whole converter.
+
+## The input gates leaked at low supply
+
+At ff, 1.62 V, 85 C the offset bench read 0.443 mV at mid-scale and 0.757 mV with the code at -31 and VIN at that code (schematic gates with the extracted array, no mismatch, a copy of benches/offset.sp that saves the drain current of every input-gate device). In the middle of phi1 the 1 kOhm source carried 334 nA at code 0 and 635 nA at code -31. Most of it (270 and 469 nA) came through the off LVT PMOS of the capacitor in its reference phase. Its source sits at VREFP = 1.5 V and its gate at VDD, so at 1.62 V it is held off by only 0.12 V. Another 70 and 121 nA came through the off LVT PMOS reference gate of the sampling capacitor, and the NMOS gates added under 4 nA. The current crosses the source resistor and also the on-resistance of the sampling gate, which is why a 10 Ohm source left 0.11 mV.
+
+A standard-Vt PMOS leaks about 2 pA in that place, but it leaves a gap near VIN = 1 V at ss, 1.62 V, -40 C where neither device of the gate conducts well (153 kOhm at W = 32, L = 0.35, and still 15.5 kOhm at L = 0.15, from a DC deck of the gate alone). The sampling PMOS therefore stays LVT at L = 0.7, which leaks 9.5 nA at W = 48, and the sampling NMOS goes to L = 0.3, which leaks a tenth of what it did at Vgs = 0 and is no worse at the mid-range VIN where the gate is weakest. The reference gates always get their full gate drive, so they are standard Vt. The PMOS is W = 20 to keep its 0.6 kOhm and the NMOS stays at W = 4.
+
+| Figure (run) | Old gates | New gates |
+|---|---|---|
+| Offset at code 0, ff, 1.62 V, 85 C, no mismatch (scratch copy of benches/offset.sp) | 0.443 mV | 0.018 mV |
+| Offset at code -31, same corner (scratch copy, then the offset_codes bench) | 0.757 mV | 0.003 mV |
+| Worst input_switch_ron at ss_cold (`signoff sim signoff/rodvoiceadc.toml input_switch --corner ss_cold`) | 827 Ohm at 0.85 V | 1608 Ohm at 0.9 V |
+| Settling at mid-scale, ss_cold (`signoff sim ... settling --corner ss_cold`) | 149.2 ns | 158.4 ns |
+| PSRR at ff_hot and 1.62 V (`signoff sim ... psrr --corner ff_hot --at vdd=1.62`) | 34.5 dB | 67.8 dB |
+
+The old PSRR figure comes from the same command run on a netlist with the old gates outside the build folder. Its phi2 supply gain was -34 dB, because the leakage through the source resistor follows VDD. What is left at 1.62 V comes partly from the input gates and partly from the DAC switches, whose standard PMOS (L = 0.15, W = 8) leaks 18 nA there with the same 0.12 V of gate drive. At ff_hot and 1.98 V the PSRR is 135.5 dB.
+
+## Sample numbers name new draws after the gate change
+
+The offset row's worst sample at ff_hot went from 0.064 mV (sample 7, README) to 0.118 mV (sample 5, `signoff sim signoff/rodvoiceadc.toml offset --corner ff_hot`). The gates did not cause it. The standard-Vt models take a different number of mismatch draws than the LVT ones, and the input switches are the first devices of the front end, so every device after them drew new values. In sample 5 the comparator's XM2 has a delvto of -31.5 mV with the old gates and -43.4 mV with the new ones. With the old sampling gates and the new reference gates, sample 5 reads 0.120 mV, and with the new sampling gates and the old reference gates 0.008 mV (old gates 0.010 mV). A figure quoted for a sample number therefore holds only for the netlist that made it.
+
+## Offset at five codes
+
+The offset_codes bench runs the front end of benches/offset.sp with the code at -31, -16, 0, +16 and +31 and VIN at that code, one deck a code, narrowband, with a 1 kOhm source. Five front ends in one deck took 1962 s against about 150 s for one (ff, 1.62 V, 85 C, default solver), so the bench runs five decks. A record cut from 16 to 12 cycles moved the +31 figure by 10 uV, because the drift there still changes over the first cycles after reset, so the bench keeps the 16 cycles of the offset bench. At 1.62 V (schematic with the extracted array, no mismatch, `signoff sim signoff/rodvoiceadc.toml offset_codes --corner C --at vdd=1.62`) it gives, in mV, signed so that a positive figure means the front end sees more than the code:
+
+| Corner | -31 | -16 | 0 | +16 | +31 | CPU |
+|---|---|---|---|---|---|---|
+| tt | +0.0091 | +0.0091 | +0.0086 | +0.0069 | +0.0075 | 499 s |
+| ss_cold | +0.0039 | +0.0048 | +0.0052 | -0.0024 | -0.0048 | 583 s |
+| ff_hot | -0.0034 | +0.0178 | +0.0177 | +0.0172 | +0.0747 | 504 s |
+
+## The front end against the model's charge equation
+
+The same bench compares the front end's drift a cycle with the model. It runs model/params.tcl for the corner and replays cycles 8 to 15 of each code through the model's `+replay` mode, each from the deck's own state and with the DOUT that the deck's step shows. The model's drift is about +10 uV at every code, which is the finite-gain leak of the state it starts from. The difference at code 0 is the front end's offset, which the model leaves out and the offset rows judge, so transfer_diff_uv is the worst change of the difference from code 0. It is held to 0.004 LSB (94 uV), the unit array's INL design target, since an error that the model leaves out adds to the transfer like the array's own INL.
+
+| Corner (at 1.62 V) | -31 | -16 | +16 | +31 (uV) |
+|---|---|---|---|---|
+| tt | +1.0 | +0.9 | -1.9 | -1.6 |
+| ss_cold | -0.8 | -0.2 | -7.9 | -10.7 |
+| ff_hot | -21.1 | +0.5 | -0.9 | +57.6 |
+
+Inside the -3 dBFS swing (22.6 LSB) the difference stays within 8 uV at every corner. At ff, 1.62 V, 85 C it rises near the rails: with the earlier W = 32 PMOS and KLU with device bypass it was +7, +19, +33 and +88 uV at +24, +28, +30 and +31, and +1, -5, -16 and -28 uV at -24, -28, -30 and -31. It follows the on-resistance of the path that carries B's charge in phi2, which near VREFP is the PMOS alone. At +31 the offset read 0.103 mV at W = 32, L = 0.7, 0.168 mV at L = 1.0 and 0.082 mV at W = 48, L = 0.7, so we took W = 48. A 10 Ohm source took 12 uV off it, and a clock period of 2 us added only 3 uV, so it is neither incomplete settling nor leakage onto a floating node. P1E and P2E fall 6.5 ns before the bottom-plate gates at every level from 0.2 to 1.4 V, so bottom-plate sampling holds, and the kit's MIM model is linear. At +31 the DAC moves its charge in about 3 ns while B's comes through the gate and the source about ten times slower, so SP swings to 0.34 V at the start of phi2. We think some charge is lost during that swing, but its path was not found. The cause is therefore the sampling gates' on-resistance against VIN acting at the start of phi2, and it is not modelled. It stays outside the signal swing and under the 94 uV row at every corner.
+
+## Settling at the signal peak
+
+The settling bench now also times a one-LSB step with VIN 22 LSB above mid-scale, near the -3 dBFS peak of 22.6 LSB, and the code stepping from 23 to 22 with DOUT held at 0. B's halves then take a net 22 LSB of charge through the 1 kOhm source and the gates in phi2, which cancels at mid-scale. The peak case runs after the mid-scale case in the same ngspice process, by alterparam and reset, and settle_ns is the worse of the two. At ss_cold it reads 158.39 ns at mid-scale and 140.20 ns at the peak (schematic with the extracted array, `signoff sim signoff/rodvoiceadc.toml settling --corner ss_cold`, 204 s for both cases). A shorter record for the peak case, with the step in cycle 6 instead of 8, read 187.0 ns because the loop has not settled from reset, so both cases keep the step in cycle 8.
+
+## Solver settings of the offset decks
+
+We compared the solver settings on the offset decks at ff, 85 C (schematic with the extracted array). The figures are quoted to 1 uV, and a run at reltol 1e-5 moved the code 0 figure by only 0.001 uV, so that is the deck's numerical floor.
+
+| Run | Default | KLU | KLU and bypass |
+|---|---|---|---|
+| offset.sp, code 0, 1.62 V, no mismatch | 0.0177463 mV, 131 s | | 0.0179168 mV, 79 s |
+| offset.sp, sample 5, 1.98 V | 0.118139 mV, 157 s | 0.118150 mV, 95 s | 0.119987 mV |
+| offset_codes.sp, +31, 1.62 V, W = 32 | 0.0967547 mV, 187 s | 0.0968524 mV, 125 s | 0.1033 mV, 88 s |
+
+Bypass alone moved the +31 figure to 0.1072 mV. Over the eight ff_hot samples the runs with and without bypass differ by up to 3.3 uV (sample 3). Device bypass therefore moves these figures by more than their resolution, and both decks take KLU alone, which moves them by 0.1 uV at most and saves a third to 40% of the time.
+
