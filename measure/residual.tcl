@@ -1,5 +1,7 @@
 # State residual against the input: mean, rms and a cubic least-squares fit
 
+source [file join [file dirname [file normalize [info script]]] least_squares.tcl]
+
 proc fail {message} {
     puts stderr "residual: $message"
     exit 1
@@ -51,66 +53,20 @@ proc read_residuals {path} {
     return $rows
 }
 
-# Least squares by the normal equations
+# Cubic least squares
 # The input is scaled to a full scale of 1 first, so that the powers up to
 # x^3 stay within a few decades of each other.
 proc cubic_fit {rows} {
     set scale 32.0
-    set size 4
-    set matrix [lrepeat $size [lrepeat $size 0.0]]
-    set vector [lrepeat $size 0.0]
+    set terms {}
     foreach row $rows {
         lassign $row -> x residual
         set u [expr {$x / $scale}]
-        set powers [list 1.0 $u [expr {$u * $u}] [expr {$u * $u * $u}]]
-        for {set i 0} {$i < $size} {incr i} {
-            lset vector $i [expr {[lindex $vector $i] + [lindex $powers $i] * $residual}]
-            for {set j 0} {$j < $size} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $powers $i] * [lindex $powers $j]}]
-            }
-        }
+        lappend terms [list 1.0 $u [expr {$u * $u}] [expr {$u * $u * $u}] $residual]
     }
-
-    # Gaussian elimination with partial pivoting
-    set largest 0.0
-    for {set i 0} {$i < $size} {incr i} {
-        set largest [expr {max($largest, abs([lindex $matrix $i $i]))}]
+    if {[catch {least_squares $terms} solution]} {
+        fail "the inputs of the usable cycles do not determine a cubic"
     }
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
-                set pivot $row
-            }
-        }
-        if {abs([lindex $matrix $pivot $column]) <= 1e-12 * $largest} {
-            fail "the inputs of the usable cycles do not determine a cubic"
-        }
-        if {$pivot != $column} {
-            set swap [lindex $matrix $pivot]
-            lset matrix $pivot [lindex $matrix $column]
-            lset matrix $column $swap
-            set swap [lindex $vector $pivot]
-            lset vector $pivot [lindex $vector $column]
-            lset vector $column $swap
-        }
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
-            for {set j $column} {$j < $size} {incr j} {
-                lset matrix $row $j [expr {[lindex $matrix $row $j] - $factor * [lindex $matrix $column $j]}]
-            }
-            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
-        }
-    }
-    set solution [lrepeat $size 0.0]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $vector $row]
-        for {set j [expr {$row + 1}]} {$j < $size} {incr j} {
-            set sum [expr {$sum - [lindex $matrix $row $j] * [lindex $solution $j]}]
-        }
-        lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
-    }
-
     set coefficients {}
     foreach value $solution power {0 1 2 3} {
         lappend coefficients [expr {$value / pow($scale, $power)}]
