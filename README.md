@@ -72,32 +72,40 @@ The predictor runs inside ngspice through d_cosim and Icarus (benches/include/pr
 
 ## Results
 
-The unit array is drawn in Magic and extracted with capacitance only, and every bench of signoff/rodvoiceadc.toml simulates that extracted array. The other blocks are simulated from their schematic netlists, and the predictor runs as its RTL in d_cosim, as kit gates, or inside the model. The figures below come from `signoff run signoff/rodvoiceadc.toml` in one `.ci/run` on a clean clone on 2026-12-23 (commit ff03813, started 14:13 UTC), at the typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, -40 C) and fast-hot (ff, 1.98 V, 85 C) corners. The worst value over the corners is given, and rows with mismatch take 8 fixed-seed samples at each corner. doc/datasheet.md gives every row with its source.
+The unit array is drawn in Magic and extracted with capacitance only, and every bench of signoff/rodvoiceadc.toml simulates that extracted array. The other blocks are simulated from their schematic netlists, and the predictor runs as its RTL in d_cosim, as kit gates, or inside the model. The figures below come from `signoff run signoff/rodvoiceadc.toml` in one `.ci/run` on a clean clone pinned to two cores (`taskset -c 0,1`) on 2026-12-24 (commit 077fc54, started 00:49 UTC), at the typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, -40 C) and fast-hot (ff, 1.98 V, 85 C) corners. The worst value over the corners is given, and rows with mismatch take 8 fixed-seed samples at each corner. The gate change of the input switches changed the mismatch draws of every device after them, so a sample number names other draws than in earlier runs (design notes). doc/datasheet.md gives every row with its source. That run ended with 41 of 42 rows met and the state residual pending at ss_cold, as signoff/pending lists.
 
 | Row | Limit | Worst | From | At |
 |---|---|---|---|---|
-| SNDR, -3 dBFS, narrowband (300 to 3400 Hz) | at least 70 dB | 78.4 dB | model, extracted array, noise estimated from .noise | ss_cold, sample 3 |
-| Worst harmonic, same conditions | at most -73 dBc | -81.0 dBc | model, extracted array | ff_hot, sample 3 |
-| SNDR, -3 dBFS, wideband (50 to 7000 Hz), project row | at least 70 dB | 77.6 dB | model, extracted array, noise estimated from .noise | ss_cold, sample 3 |
-| PSRR, 1 kHz ripple (stretch) | at least 60 dB | 117.7 dB | model, supply gains from .ac | ff_hot |
-| Model against transistors, largest code difference over 200 cycles | at most 2 LSB | 2 LSB | model and transistors, extracted array | every corner |
-| Predictor tracks DC and a slow ramp (track_error_lsb) | at most 1.5 LSB | 0.67 LSB | extracted array | ss_cold |
-| Integrator settling to 0.1%, wideband | at most 200 ns | 149.1 ns | extracted array | ss_cold |
+| SNDR, -3 dBFS, narrowband (300 to 3400 Hz) | at least 70 dB | 78.7 dB | model, extracted array, noise estimated from .noise | ss_cold, sample 3 |
+| Worst harmonic, same conditions | at most -73 dBc | -81.1 dBc | model, extracted array | ff_hot, sample 3 |
+| SNDR, -3 dBFS, wideband (50 to 7000 Hz), project row | at least 70 dB | 77.3 dB | model, extracted array, noise estimated from .noise | ss_cold, sample 2 |
+| PSRR, 1 kHz ripple (stretch) | at least 60 dB | 134.8 dB | model, supply gains from .ac | ss_cold |
+| PSRR at ff, 85 C and 1.62 V, project row (stretch) | at least 60 dB | 67.8 dB | model, supply gains from .ac | ff_hot at 1.62 V |
+| Model against transistors, largest code difference over 201 cycles from the release | at most 2 LSB | 2 LSB | model and transistors, extracted array | every corner |
+| State residual against the model, rms, project row | at most 0.05 LSB | 0.197 LSB, pending (0.023 at tt, 0.017 at ff_hot) | model and transistors, extracted array | ss_cold |
+| Predictor tracks DC and a slow ramp (track_error_lsb) | at most 1.5 LSB | 0.57 LSB | extracted array | tt and ss_cold |
+| Integrator settling to 0.1%, wideband, mid-scale and signal peak | at most 200 ns | 182.0 ns (peak case; 158.4 ns at mid-scale, ss_cold) | extracted array | tt |
 | Integrator phase margin, wideband | at least 60 deg | 82.4 deg | schematic | ss_cold |
 | CMFB loop phase margin, wideband | at least 45 deg | 97.9 deg | schematic | ff_hot |
+| CMFB loop gain at 10 kHz, project row | at least 20 dB | 32.7 dB | schematic | ss_cold |
+| CMFB loop unity crossings, project row | exactly 1 | 1 | schematic | every corner |
 | Common-mode start-up from either rail | at most 10 cycles | 7 cycles | extracted array | ff_hot |
-| Input-referred offset after auto-zero | at most 1.5 mV | 0.064 mV | extracted array | ff_hot, sample 7 |
+| Input-referred offset after auto-zero | at most 1.5 mV | 0.118 mV | extracted array | ff_hot, sample 5 |
+| Offset at codes -31, 0 and +31 with VIN at the code, 1.62 V, project row | at most 1.5 mV | 0.075 mV | extracted array | ff_hot at 1.62 V |
+| Static transfer against the model's charge equation, codes -31 to +31, 1.62 V, project row | at most 94 uV | 57.6 uV (at +31) | extracted array and model | ff_hot at 1.62 V |
 | 6-bit DAC INL | at most 0.02 LSB | 0.0034 LSB | extracted array | ff_hot, sample 2 |
-| Power, wideband, analog and logic gates | at most 0.7 mW | 0.431 mW | extracted array | tt |
-| Power, narrowband, analog and logic gates, project row | at most 0.35 mW | 0.245 mW | extracted array | tt |
+| Power, wideband, analog and logic gates | at most 0.7 mW | 0.430 mW | extracted array | tt |
+| Power, narrowband, analog and logic gates, project row | at most 0.35 mW | 0.240 mW | extracted array | tt |
 | Comparator decision, 1 mV input | at most 3 ns | 0.82 ns | schematic | ss_cold |
-| Non-overlap gap | at least 2 ns | 3.76 ns, and 2.98 ns at ff, 1.98 V, -40 C | schematic, on the extracted array | ff_hot |
+| Non-overlap gap | at least 2 ns | 3.78 ns, and 3.00 ns at ff, 1.98 V, -40 C | schematic, on the extracted array | ff_hot |
 | LATCH after P2E | at least 0.5 ns | 1.04 ns | schematic, on the extracted array | ff_hot |
-| LCLK capture edge after the comparator fires | at least 20 ns | 28.5 ns | schematic, on the extracted array | ff_hot |
-| LCLK update edge after the capture edge | at least 20 ns | 28.3 ns | schematic, on the extracted array | ff_hot |
-| LCLK update edge ahead of the end of phi1 | at least 100 ns | 156.5 ns | schematic, on the extracted array | ss_cold |
+| LCLK capture edge after the comparator fires | at least 20 ns | 28.1 ns | schematic, on the extracted array | ff_hot |
+| LCLK update edge after the capture edge | at least 20 ns | 28.4 ns | schematic, on the extracted array | ff_hot |
+| LCLK update edge ahead of the end of phi1 | at least 100 ns | 156.6 ns | schematic, on the extracted array | ss_cold |
 | Ci left after one overload reset | at most 0.1 LSB | 0.013 LSB | extracted array | tt |
-| Input switch on-resistance over VIN | at most 10 kOhm | 827 Ohm | schematic | ss_cold |
+| Input switch on-resistance over VIN | at most 10 kOhm | 1608 Ohm | schematic | ss_cold |
+| PRED's mean error with VIN at a rail, 1,000 cycles, project row | at most 1.5 LSB | 1.08 LSB | model | tt |
+| Cycles to recover from a rail, project row | at most 10 cycles | 0 | model | every corner |
 | Predictor testbench, failures | at most 0 | 0 | RTL | once |
 | Unknown outputs after reset, Icarus | at most 0 | 0 | RTL | once |
 | Routing violations, stock OpenROAD flow | at most 0 | 0 | routed predictor | once |
@@ -107,13 +115,13 @@ The drawn array has its own configuration, signoff/unit_array.toml, which runs D
 
 ![Unit array layout](doc/plots/unit_array.png)
 
-The four planted faults were each caught in that run: a short OTA tail device fails integrator_settling (229 to 238 ns), a bias cascode diode drawn at the minimum length cuts the OTA's gain to about 4 and fails sndr (58.3 to 61.5 dB in all 24 runs), the overload rule counting to nine fails the predictor's testbench (284 failures), and the layout window fails array_inl.
+The four planted faults were each caught in that run: a short OTA tail device fails integrator_settling (227.1 to 237.6 ns), a bias cascode diode drawn at the minimum length cuts the OTA's gain to about 4 and fails sndr (58.3 to 61.5 dB in all 24 runs), the overload rule counting to nine fails the predictor's testbench (284 failures), and the layout window fails array_inl (0.0149 LSB).
 
-The plot shows the whole converter at tt with the extracted array, from the 217-cycle record of `signoff sim signoff/rodvoiceadc.toml track --corner tt` on 2026-12-23 (track_error_lsb 0.53): PRED acquires x = -27.7 LSB from reset, holds it, steps to -5 and follows a ramp of 0.1 LSB per cycle through zero. `make run` makes the same plot in build/track_tt.png.
+The plot shows the whole converter at tt with the extracted array, from the 221-cycle record of the track bench at tt in the CI run above (track_error_lsb 0.57, plotted by tools/plot_track.py): PRED acquires x = -27.7 LSB from reset, holds it, steps to -5 and follows a ramp of 0.1 LSB per cycle through zero. `make run` makes the same plot in build/track_tt.png.
 
 ![Whole converter at tt](doc/plots/track_tt.png)
 
-doc/crossings.md holds the block benches at the crossings of the specification's ranges, from one run of `make crossings CROSSINGS_JOBS=7` on 2026-12-23, before the model and the logic's benches were added (60 runs in 42 minutes, schematic blocks with the extracted array where signoff names it). Every row met its limit at every crossing. Two figures there stand out. The offset bench reads 0.47 mV at ff, 1.62 V, 85 C in both samples, against about 0.05 mV at every other crossing, and its integrator state there moves by about 1 mV a cycle. The model's OTA deck at that crossing (`signoff sim` of the deck alone) gave a DC gain of 1899 (65.6 dB) against 2483 at ff_hot, which leaks only about 0.04 mV a cycle, so the gain does not explain it. The output swing there is lower (plus or minus 0.65 V against 0.96 V at ff_hot), and the cause was not traced further. The stability bench also prints a common-mode unity-gain frequency of 164.7 MHz at ss with low resistors and capacitors, against 8 to 11 MHz elsewhere, with a phase margin of 127 degrees. No row judges either figure.
+doc/crossings.md holds the block benches at the crossings of the specification's ranges, from one run of `make crossings CROSSINGS_JOBS=7` on 2026-12-23, before the model and the logic's benches were added (60 runs in 42 minutes, schematic blocks with the extracted array where signoff names it). Every row met its limit at every crossing. Two figures there stood out, and both are now traced (doc/design_review.rst, E1 and E4). The offset read 0.47 mV at ff, 1.62 V, 85 C against about 0.05 mV elsewhere, because the off LVT PMOS of each input gate, held off by only 0.12 V there, leaked 0.3 to 0.6 uA into VIN through the 1 kOhm source. Longer sampling gates and standard-Vt reference switches took that offset to 0.018 mV at mid-scale and 0.003 mV at code -31 (schematic gates with the extracted array, no mismatch, design notes), and the offset_codes bench now holds codes -31, 0 and +31 at 1.62 V at every corner. The common-mode unity-gain frequency of 164.7 MHz at ss with low resistors and capacitors, and 215 MHz at ss_cold itself, comes from a shelf in the loop gain a few dB above unity between 10 and 100 MHz, where the Ci switches' on-resistance at ss sets the output's common-mode load. The loop crosses unity once at every corner and crossing, and the stability bench now prints the gain at 10 kHz and the number of crossings, which two rows judge.
 
 ## Model
 
@@ -121,9 +129,11 @@ Records too long for the transistors run on a cycle model (model/rodvoiceadc_mod
 
 The `model` bench runs the parameters and then 65,536 cycles of a -3 dBFS tone in each mode: 1022 Hz (bin 67) at 1 MHz for the narrowband rows and 1007 Hz (bin 33) at 2 MHz for the wideband row. model/spectrum.py measures SNDR over the band and the worst of H2 to H9 inside it, with a Hann window, and tests/test_spectrum.py tests it on tones with known answers. One run, parameters of both modes included, took 13.7 s of one core in that CI run, and the Verilator record itself takes 0.06 s.
 
-PSRR comes from the front end's supply gains in .ac, with each phase's switches held static, put through the model as a 1 kHz VDD ripple. The circuit has no mismatch there, so it is symmetric and the figure (117.7 to 134.8 dB) is an optimistic bound that misses effects at the switching instants.
+PSRR comes from the front end's supply gains in .ac, with each phase's switches held static, put through the model as a 1 kHz VDD ripple. The circuit has no mismatch there, so it is symmetric and the figure (134.8 to 135.5 dB at the corners' own supplies in the CI run below) is an optimistic bound that misses effects at the switching instants. The same bench at ff_hot with VDD at 1.62 V gives 67.8 dB (row psrr_low_supply), where the input gates' and DAC switches' off PMOS leak with only 0.12 V of gate drive. With the old input gates it gave 34.5 dB (design notes).
 
-The `track` bench (measure/track.tcl) runs the whole converter once at each corner, wideband at 2 MHz with the predictor in d_cosim, and takes three sets of figures from that one record. RST_N is held for 20 cycles, PRED acquires x = -27.7 LSB, holds it, steps to -5 LSB at 0.69 LSB a cycle and follows a ramp of 0.1 LSB a cycle through zero, and the record runs 221 cycles. The track error compares PRED's 4-cycle mean with the input over the DC hold and the ramp. The model then runs from reset on the record's own VIN with the corner's parameters and its noise off, and measure/code_diff.tcl takes the largest difference of the signed codes over the 201 cycles from the release (model_agreement). One flipped decision is 2 LSB, so that figure sees only whole decisions. The state residual looks closer. OUTN - OUTP is read at each LATCH edge, and each cycle is replayed through the model's charge equation (the harness's +replay mode) from the transistors' own state, code and DOUT, so no error carries from one cycle to the next. The residual, transistors less model in LSB of input, leaves out overload cycles and states beyond half the OTA's clip level. The charge on the sampling capacitors lags VIN at the source by about 24 ns, and measure/track.tcl fits that lag together with a cubic of VIN (measure/residual.tcl), since a delay of the input is not an error of the transfer. The row state_residual holds its rms to 0.05 LSB: a white error of that size puts 0.0042 LSB rms into the 7 kHz band, 71.7 dB under a -3 dBFS tone, so alone it would still hold the 70 dB rows. «RESIDUAL» tests/test_track.tcl tests the code comparison, the LATCH reading and the replay on synthetic records whose states follow the charge equation exactly, with known offsets, lags and cubics added.
+The `rails` bench (model/rails.tcl) holds the model's input at each rail, 32 LSB from mid-scale, for 1,100 cycles after reset, then ramps it back to 16 LSB inside at 0.5 LSB a cycle, in both modes with the model's noise on. PRED clamps at 31, so its mean over the last 1,000 cycles at a rail sits about 1 LSB short of the input by design, and the row rail_error holds it within 1.5 LSB. In the CI run below PRED's mean sat 1.02 to 1.08 LSB inside the rail at every corner and in both modes, the overload rule reset Ci 82 to 89 times in the 1,000 cycles, so the integrator never wound up, and PRED's mean was within 1.5 LSB of the ramp from its first cycle (0 cycles to recover). tests/test_rails.tcl tests the rail figures on synthetic records.
+
+The `track` bench (measure/track.tcl) runs the whole converter once at each corner, wideband at 2 MHz with the predictor in d_cosim, and takes three sets of figures from that one record. RST_N is held for 20 cycles, PRED acquires x = -27.7 LSB, holds it, steps to -5 LSB at 0.69 LSB a cycle and follows a ramp of 0.1 LSB a cycle through zero, and the record runs 221 cycles. The track error compares PRED's 4-cycle mean with the input over the DC hold and the ramp. The model then runs from reset on the record's own VIN with the corner's parameters and its noise off, and measure/code_diff.tcl takes the largest difference of the signed codes over the 201 cycles from the release (model_agreement). One flipped decision is 2 LSB, so that figure sees only whole decisions. The state residual looks closer. OUTN - OUTP is read at each LATCH edge, and each cycle is replayed through the model's charge equation (the harness's +replay mode) from the transistors' own state, code and DOUT, so no error carries from one cycle to the next. The residual, transistors less model in LSB of input, leaves out overload cycles and states beyond half the OTA's clip level. The charge on the sampling capacitors lags VIN at the source by about 24 ns, and measure/track.tcl fits that lag together with a cubic of VIN (measure/residual.tcl), since a delay of the input is not an error of the transfer. The row state_residual holds its rms to 0.05 LSB: a white error of that size puts 0.0042 LSB rms into the 7 kHz band, 71.7 dB under a -3 dBFS tone, so alone it would still hold the 70 dB rows. In the CI run below the rms residual was 0.023 LSB at tt and 0.017 LSB at ff_hot, with fitted lags of 22.5 and 25.1 ns. At ss_cold it was 0.197 LSB, and the row is pending there: each change of PRED's sign moves every DAC unit in phi1, the auto-zeroed OTA has not settled from that kick when phi1 ends, and about 0.85 LSB goes into Ci for one cycle and comes back in the next (design notes). The cubic fit's curvature implies an H2 of -87.4 dBc and an H3 of -111.2 dBc at -3 dBFS at tt, -64.9 and -73.0 dBc at ff_hot, and -48.3 and -56.9 dBc at ss_cold, where the sign-change pairs dominate it. The record does not pin the curvature down: its input sits at -27.7 LSB or moves between -27.7 and +5 LSB at two slopes, so the lag and the curvature trade against each other, and lags 1.6 ns apart moved the tt figure from -77 to -70 dBc on one record. The static transfer of the offset_codes bench is the firmer measure. There the front end departs from the model's charge equation by at most 8 uV (0.00034 LSB) at codes -16 and +16 at every corner, and an error of that size in the transfer is at most -96 dBc of a -3 dBFS tone, so the fitted curvature comes from the record's dynamics and not from the transfer. tests/test_track.tcl tests the code comparison, the LATCH reading and the replay on synthetic records whose states follow the charge equation exactly, with known offsets, lags and cubics added.
 
 `make sweeps` runs the model's SNDR against input level in both modes at tt, ss_cold and ff_hot, outside CI, and writes doc/sweeps.md and doc/plots/sndr_vs_level.png. At tt, without mismatch, SNDR peaks at 86.3 dB (narrowband) and 84.8 dB (wideband) at -1 dBFS, and stays above 70 dB down to about -17 dBFS. At 0 dBFS the tone's peaks pass the predictor's clamp at 31 LSB and SNDR falls to 42 dB. `make model-plot` plots the narrowband spectrum of the sample with the lowest SNDR at ss_cold.
 
@@ -151,11 +161,33 @@ The reset test (benches/logic/reset_tb.sv) starts the predictor from power-up wi
 
 ## CI time
 
-The `.ci/run` above took 39.5 minutes (2367 s) on 8 cores, from the package step to the end of the unit array's run, and ended SIGNOFF PASS for both configurations. The spec check took 2152 s and the faults 193 s. Its critical path is the six whole-converter runs: the track bench took 29 to 30 minutes a corner (7.9 to 8.3 s a simulated cycle, against 6.2 to 6.4 s in earlier CI runs without the agreement bench) and the agreement bench 24 to 25 minutes a corner, with the eight cores full for most of the run. That is over the 30 minutes that CI aims at. An earlier clean-clone run of commit efeaf7e, whose wideband SNDR row judged tt alone, took 37 minutes (2240 s) with the same verdicts and otherwise the same figures. A later clean-clone run of commit 6701584, which changes only this README and the datasheet, took 45.5 minutes (2729 s) with nothing else running, with the same verdicts and figures. Its whole-converter runs were slower (track 32 to 34 minutes, agreement 28 minutes a corner), so the time of one run varies by about 15% on this machine. The agreement record is fixed at 200 cycles after 20 in reset, and the track record was already shortened from 245 to 217 cycles (see the design notes), so the rest of the gap would have to come from the whole-converter runs' time per cycle, which was not attempted.
+CI may run on a machine with two cores and stops at 120 minutes, so the measure is a clean clone run pinned to two cores, `taskset -c 0,1 bash .ci/run`. The run above took 117.1 minutes (1:57:03) on this machine, over the 100 minutes that CI aims at. It used 12,903 s of user CPU. The spec check of signoff/rodvoiceadc.toml took 103.4 minutes and its planted faults 13.0 minutes, and the build, unit tests and the unit array's configuration the rest. Six cores of this machine were idle during that run, and no run on more cores was made with this design.
+
+report.json gives the time of each check but not of each bench, so the table takes each run's time from its folder (the run log's last write less its command file's), with one run on each core. The spec check's runs add up to 196 minutes, 95% of its two cores.
+
+| Bench | Runs | CPU-minutes | Longest run |
+|---|---|---|---|
+| track | 3 | 66.6 | 24.0 min |
+| offset | 24 | 43.7 | 2.3 min |
+| offset_codes | 3 | 29.4 | 11.0 min |
+| cm_startup | 3 | 19.1 | 6.8 min |
+| settling | 3 | 10.6 | 3.6 min |
+| model | 24 | 6.5 | 0.3 min |
+| power | 1 | 4.9 | 4.9 min |
+| power_narrow | 1 | 3.5 | 3.5 min |
+| logic_cosim | 1 | 3.4 | 3.4 min |
+| clkgen | 5 | 2.8 | 0.9 min |
+| flow | 1 | 2.0 | 2.0 min |
+| ci_reset | 3 | 1.9 | 0.7 min |
+| rails, psrr, comparator, dac_sign, dac_inl, stability, input_switch, logic, reset | 63 | 1.8 | 0.2 min |
+| Planted faults: ota_tail_length (settling, 4 runs) | | 34.9 | |
+| Planted faults: bias_cascode_diode_length (model, 25 runs) | | 19.8 | |
+
+Against the earlier two-core run of 163 minutes, the separate agreement run is gone (94 CPU-minutes), device bypass cut the whole-converter run by about 30%, and the clkgen, ci_reset and cm_startup records went from 69 to 24 CPU-minutes (design notes). The new offset_codes bench added 29 CPU-minutes and the settling bench's peak case about 3, besides the rails bench and the extra PSRR case, which are small. The whole-converter run took 5.1 to 6.5 s a simulated cycle (1130 to 1429 s of CPU for 221 cycles). The remaining gap lies in the offset decks (73 CPU-minutes for the two benches, which keep 16 cycles and KLU without bypass because shorter records and bypass moved their figures by more than 1 uV) and the planted fault on the OTA tail, whose slow integrator makes each settling run take about 9 minutes. Each bench's time-out (`minutes`) is at least twice its longest run here.
 
 ## Sign-off
 
-The project is judged by `signoff`, the sign-off tool of this machine, which runs every bench of signoff/rodvoiceadc.toml at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch samples where matching matters, and holds each figure to the specification's locked limits in signoff/rodvoiceadc.limits.toml. It also runs signoff/unit_array.toml, which judges the drawn array as a block of its own (DRC, LVS, extraction and its INL row). Only a last line of SIGNOFF PASS is signed off. Every row that is not met would be listed in signoff/pending with its figure and reason, and `make test` prints that list. Today it is empty, and both configurations end SIGNOFF PASS.
+The project is judged by `signoff`, the sign-off tool of this machine, which runs every bench of signoff/rodvoiceadc.toml at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch samples where matching matters, and holds each figure to the specification's locked limits in signoff/rodvoiceadc.limits.toml. It also runs signoff/unit_array.toml, which judges the drawn array as a block of its own (DRC, LVS, extraction and its INL row). Only a last line of SIGNOFF PASS is signed off. Every row that is not met is listed in signoff/pending with its figure and reason, and `make test` prints that list. Today it holds one project row, the state residual at ss_cold, so signoff/rodvoiceadc.toml ends SIGNOFF OPEN (41 of 42 rows met, every row of the specification among them) and signoff/unit_array.toml ends SIGNOFF PASS.
 
 ## Use
 

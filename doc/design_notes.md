@@ -202,7 +202,7 @@ Inside the -3 dBFS swing (22.6 LSB) the difference stays within 8 uV at every co
 
 ## Settling at the signal peak
 
-The settling bench now also times a one-LSB step with VIN 22 LSB above mid-scale, near the -3 dBFS peak of 22.6 LSB, and the code stepping from 23 to 22 with DOUT held at 0. B's halves then take a net 22 LSB of charge through the 1 kOhm source and the gates in phi2, which cancels at mid-scale. The peak case runs after the mid-scale case in the same ngspice process, by alterparam and reset, and settle_ns is the worse of the two. At ss_cold it reads 158.39 ns at mid-scale and 140.20 ns at the peak (schematic with the extracted array, `signoff sim signoff/rodvoiceadc.toml settling --corner ss_cold`, 204 s for both cases). A shorter record for the peak case, with the step in cycle 6 instead of 8, read 187.0 ns because the loop has not settled from reset, so both cases keep the step in cycle 8.
+The settling bench now also times a one-LSB step with VIN 22 LSB above mid-scale, near the -3 dBFS peak of 22.6 LSB, and the code stepping from 23 to 22 with DOUT held at 0. B's halves then take a net 22 LSB of charge through the 1 kOhm source and the gates in phi2, which cancels at mid-scale. The peak case runs after the mid-scale case in the same ngspice process, by alterparam and reset, and settle_ns is the worse of the two. At ss_cold it reads 158.39 ns at mid-scale and 140.20 ns at the peak (schematic with the extracted array, `signoff sim signoff/rodvoiceadc.toml settling --corner ss_cold`, 204 s for both cases). A shorter record for the peak case, with the step in cycle 6 instead of 8, read 187.0 ns because the loop has not settled from reset, so both cases keep the step in cycle 8. In the two-core CI run recorded in the README the peak case was the worse one at tt (182.0 ns against 140.2 ns at mid-scale) and at ff_hot (169.3 against 134.6 ns), which leaves 18 ns of the 200 ns row at tt. Why the peak case settles more slowly at tt and ff_hot than at ss_cold was not traced.
 
 ## Solver settings of the offset decks
 
@@ -216,3 +216,7 @@ We compared the solver settings on the offset decks at ff, 85 C (schematic with 
 
 Bypass alone moved the +31 figure to 0.1072 mV. Over the eight ff_hot samples the runs with and without bypass differ by up to 3.3 uV (sample 3). Device bypass therefore moves these figures by more than their resolution, and both decks take KLU alone, which moves them by 0.1 uV at most and saves a third to 40% of the time.
 
+
+## A sign change of the DAC disturbs the auto-zero at ss_cold
+
+The state residual at ss_cold read 0.196 LSB rms against 0.023 LSB at tt (`signoff sim signoff/rodvoiceadc.toml track --corner ss_cold`, extracted array, with an earlier cut of the new input gates). Almost all of it sat in pairs of cycles in the ramp through zero: +0.85 LSB in each cycle where PRED stepped from -1 to 0 and -0.83 LSB in each where it stepped from 0 to -1, and nothing where it stepped between 0 and +1. Those are the steps that change POL. In phi1 every dac_switch sets its unit from its sign input whether the unit is selected or not, so a change of POL moves all 31 magnitude units of each DAC half by the reference span at the LCLK update edge, 154 ns before phi1 ends. The OTA, auto-zeroed in unity feedback, takes that on its outputs. In cycle 150 OUTN - OUTP went from 26 mV to -878 mV at the edge, rang through +163 mV, and was still 94 mV from its level at the end of phi1, against 0.2 mV in a cycle without a sign change. The auto-zero therefore stores part of the kick, which the next phi2 integrates and the next sign change takes back. The error comes and goes in consecutive cycles, so its spectrum has a zero at DC and little of it falls in the band, which was not measured. The track error and the code comparison did not see it. At tt and ff_hot the auto-zero settles in time. The row state_residual stays pending at ss_cold. A fix would hold unselected units still across a change of POL in phi1, or move the update edge earlier, and either must be checked against the DAC sign and settling rows.
