@@ -5,12 +5,16 @@
 * CLK rises at k*tclk + tclk/4, and phi2 of cycle k ends at (k+1)*tclk + tclk/4.
 * The common mode needs RST_N held for 10 us, so RST_N is released in phi1 of
 * cycle 20, the first phi1 after that, as in the whole-converter benches.
-* The 16 cycles after the release put the final value six cycles past the
-* 10-cycle limit, and the record ends with the phi2 of the last sample.
+* The 12 cycles after the release put the final value two cycles past the
+* 10-cycle limit, and the record ends with the phi2 of the last sample. From
+* sample 11 to sample 15 the common mode moved by at most 0.049 mV at the
+* three corners, and no sample before sample 11 lay within 0.089 mV of the
+* 1 mV band, so the counts are those of a 16-cycle record (read from the
+* 16-cycle records of the two-core CI run of 077fc54).
 .param tclk = 500n
 .param vcm = '(vrefp + vrefn) / 2'
 .param trel = '20*tclk + tclk/2'
-.param ncycles = 16
+.param ncycles = 12
 .param tstop = 'trel + (ncycles - 0.25)*tclk'
 .param vstart = 0
 .csparam tclk = {tclk}

@@ -41,6 +41,10 @@ cload_g_mag3 g_mag3 0 20f
 cload_g_mag4 g_mag4 0 20f
 cload_g_ovl g_ovl 0 20f
 
+* KLU left both error counts at 0 at tt and took 205 s against 324 s (wall
+* time, side by side on one machine).
+.option klu
+
 .control
 tran 1n 42.6u 0 50n
 linearize v(vdd) v(dec) v(c_dout) v(c_pol) v(c_mag0) v(c_mag1) v(c_mag2) v(c_mag3) v(c_mag4) v(c_ovl)

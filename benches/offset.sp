@@ -35,7 +35,10 @@ Xcmp outn outp latch rstb dec decb vdd 0 comparator
 * KLU cuts the run by about 40% and moves the figure by 0.01 uV. Device
 * bypass is left out, since it moved the figure by up to 1.9 uV.
 .option klu
-.tran 10n {16*tclk}
+* The record ends 60 ns after the last state sample (cycle 15); the
+* figures came out the same to every printed digit as with a 16 us
+* record (offset bench, tt, two samples).
+.tran 10n {15.3*tclk}
 
 .control
 save outp outn vrefp vrefn

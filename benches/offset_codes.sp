@@ -51,7 +51,10 @@ Xcmp outn outp latch rstb dec decb vdd 0 comparator
 
 * KLU alone, since device bypass moved the +31 figure by 10 uV
 .option klu
-.tran 10n {16*tclk}
+* The record ends 60 ns after the last state sample (cycle 15); the
+* figures came out the same to every printed digit as with a 16 us
+* record (offset bench, tt, two samples).
+.tran 10n {15.3*tclk}
 
 .control
 save outp outn vrefp vrefn

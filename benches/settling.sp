@@ -72,6 +72,10 @@ Xcmp outn outp latch rstb dec decb vdd 0 comparator
 Cwp2 p2 0 60f
 Cwdec dec 0 10f
 
+* KLU moved the settling times at tt by 0.003 ns (mid-scale) and 0.045 ns
+* (peak), under the 0.1 ns they are quoted to, and took 226 s against 277 s
+* (wall time, side by side on one machine).
+.option klu
 .tran 0.5n {9*tclk + 175n} 0 0.5n
 
 .control

@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The 0.02 LSB INL row does not protect the -73 dBc harmonic row. A 0.52 fF error on the 8-unit bit meets INL (0.011 LSB) and still gives an in-band third harmonic of -70 dBc.
      - high
      - The drawn array is designed to 0.004 LSB INL, with grounded metal between summing-node wiring and other groups' bottom plates and identical crossings on every unit.
-     - dac_inl prints each bit's ratio error on the drawn and extracted array, and array_inl holds it to 0.004 LSB. The model takes every bottom plate's capacitance from the extracted array under each sample's seed, and the rows sndr and worst_harmonic judge it. The planted coupling on one bit was not built: the layout fault opens a shield window and is aimed at array_inl, and the circuit fault aimed at the model cuts the OTA's gain.
+     - dac_inl prints each bit's ratio error on the drawn and extracted array, and array_inl holds it to 0.004 LSB. The model takes every bottom plate's capacitance from the extracted array under each sample's seed, and the rows sndr and worst_harmonic judge it. The planted coupling on one bit was not built: the layout fault opens a shield window and is aimed at array_inl, and the circuit fault on the bias cascode, which cuts the OTA's gain, is aimed at the stability bench's row integrator_ugf (design notes).
    * - R3
      - With PRED[5] = 1 meaning negative and DOUT = 1 meaning up, a dac_switch wired alike for both gives poles at radius 1.41 and a rail-to-rail oscillation.
      - high
@@ -141,7 +141,7 @@ A review of the signed-off design ran the benches at the edges of the specificat
      - The agreement row compared codes, and one flipped decision is 2 LSB, so it sat at its limit and could not see an error at the scale of the harmonic rows (a -73 dBc harmonic at -3 dBFS is about 0.005 LSB).
      - medium
      - The whole-converter run reads the integrator state at each LATCH edge and replays each cycle through the model from the transistors' own state, code and DOUT. The offset bench reads the front end's step at five codes against the model's charge equation, and the settling bench adds a case at the signal's peak.
-     - track bench at every corner (figures residual_mean_lsb, residual_rms_lsb and the cubic fit), row state_residual, which is pending at ss_cold (signoff/pending gives the cause). offset_codes bench and row transfer_agreement. Row integrator_settling takes the worse of the mid-scale and peak cases, and the peak case is the worse at tt and ff_hot (182.0 and 169.3 ns against 140.2 and 134.6 ns at mid-scale in the CI run).
+     - track bench at every corner (figures residual_mean_lsb, residual_rms_lsb and the cubic fit), row state_residual at every corner. Its first miss at ss_cold came from the DAC: a change of PRED's sign moved every unselected unit in phi1 and disturbed the auto-zero, and dac_switch now holds unselected units on VREFN in both phases (design notes). offset_codes bench and row transfer_agreement. Row integrator_settling takes the worse of the mid-scale and peak cases, and the peak case is the worse at tt and ff_hot (182.0 and 169.3 ns against 140.2 and 134.6 ns at mid-scale in the CI run).
    * - E3
      - No run held VIN at a rail, though the datasheet says that a rail input cannot wind the integrator up.
      - low

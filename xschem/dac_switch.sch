@@ -12,10 +12,11 @@ C {devices/iopin.sym} -400 -880 0 0 {name=p5 lab=VREFP}
 C {devices/iopin.sym} -400 -850 0 0 {name=p6 lab=VREFN}
 C {devices/iopin.sym} -400 -820 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -400 -790 0 0 {name=p8 lab=VSS}
-T {UP = NEG xnor (P2 and SEL)} -40 -810 0 0 0.4 0.4 {}
+T {UP = SEL and (NEG xnor P2): an unselected unit rests on VREFN in both phases} -40 -810 0 0 0.4 0.4 {}
+T {so that a change of sign moves no unselected unit while the OTA is auto-zeroed in phi1} -40 -780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -740 0 0 {name=MN1
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -27,13 +28,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -770 0 1 {name=l1 sig_type=std_logic lab=MOVE_N}
-C {devices/lab_pin.sym} -20 -740 0 0 {name=l2 sig_type=std_logic lab=P2}
-C {devices/lab_pin.sym} 20 -710 0 1 {name=l3 sig_type=std_logic lab=MOVE_N_n1}
+C {devices/lab_pin.sym} 20 -770 0 1 {name=l1 sig_type=std_logic lab=UP_N}
+C {devices/lab_pin.sym} -20 -740 0 0 {name=l2 sig_type=std_logic lab=SEL}
+C {devices/lab_pin.sym} 20 -710 0 1 {name=l3 sig_type=std_logic lab=PDX}
 C {devices/lab_pin.sym} 20 -740 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 220 -740 0 0 {name=MN2
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -45,13 +46,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 -770 0 1 {name=l5 sig_type=std_logic lab=MOVE_N_n1}
-C {devices/lab_pin.sym} 200 -740 0 0 {name=l6 sig_type=std_logic lab=SEL}
+C {devices/lab_pin.sym} 240 -770 0 1 {name=l5 sig_type=std_logic lab=UP}
+C {devices/lab_pin.sym} 200 -740 0 0 {name=l6 sig_type=std_logic lab=UP_N}
 C {devices/lab_pin.sym} 240 -710 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 240 -740 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 440 -740 0 0 {name=MP3
 L=0.15
-W=0.42
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -63,8 +64,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 460 -710 0 1 {name=l9 sig_type=std_logic lab=MOVE_N}
-C {devices/lab_pin.sym} 420 -740 0 0 {name=l10 sig_type=std_logic lab=P2}
+C {devices/lab_pin.sym} 460 -710 0 1 {name=l9 sig_type=std_logic lab=UP}
+C {devices/lab_pin.sym} 420 -740 0 0 {name=l10 sig_type=std_logic lab=UP_N}
 C {devices/lab_pin.sym} 460 -770 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 460 -740 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 660 -740 0 0 {name=MP4
@@ -81,7 +82,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 -710 0 1 {name=l13 sig_type=std_logic lab=MOVE_N}
+C {devices/lab_pin.sym} 680 -710 0 1 {name=l13 sig_type=std_logic lab=UP_N}
 C {devices/lab_pin.sym} 640 -740 0 0 {name=l14 sig_type=std_logic lab=SEL}
 C {devices/lab_pin.sym} 680 -770 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 680 -740 0 1 {name=l16 sig_type=std_logic lab=VDD}
@@ -99,8 +100,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 -770 0 1 {name=l17 sig_type=std_logic lab=MOVE}
-C {devices/lab_pin.sym} 860 -740 0 0 {name=l18 sig_type=std_logic lab=MOVE_N}
+C {devices/lab_pin.sym} 900 -770 0 1 {name=l17 sig_type=std_logic lab=P2_N}
+C {devices/lab_pin.sym} 860 -740 0 0 {name=l18 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 900 -710 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 900 -740 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -740 0 0 {name=MP6
@@ -117,8 +118,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -710 0 1 {name=l21 sig_type=std_logic lab=MOVE}
-C {devices/lab_pin.sym} 1080 -740 0 0 {name=l22 sig_type=std_logic lab=MOVE_N}
+C {devices/lab_pin.sym} 1120 -710 0 1 {name=l21 sig_type=std_logic lab=P2_N}
+C {devices/lab_pin.sym} 1080 -740 0 0 {name=l22 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 1120 -770 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1120 -740 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 -740 0 0 {name=MN7
@@ -171,7 +172,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -570 0 1 {name=l33 sig_type=std_logic lab=UP}
+C {devices/lab_pin.sym} 20 -570 0 1 {name=l33 sig_type=std_logic lab=PDX}
 C {devices/lab_pin.sym} -20 -540 0 0 {name=l34 sig_type=std_logic lab=NEG}
 C {devices/lab_pin.sym} 20 -510 0 1 {name=l35 sig_type=std_logic lab=UP_na}
 C {devices/lab_pin.sym} 20 -540 0 1 {name=l36 sig_type=std_logic lab=VSS}
@@ -190,7 +191,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 240 -570 0 1 {name=l37 sig_type=std_logic lab=UP_na}
-C {devices/lab_pin.sym} 200 -540 0 0 {name=l38 sig_type=std_logic lab=MOVE_N}
+C {devices/lab_pin.sym} 200 -540 0 0 {name=l38 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 240 -510 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 240 -540 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 440 -540 0 0 {name=MN11
@@ -207,7 +208,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 460 -570 0 1 {name=l41 sig_type=std_logic lab=UP}
+C {devices/lab_pin.sym} 460 -570 0 1 {name=l41 sig_type=std_logic lab=PDX}
 C {devices/lab_pin.sym} 420 -540 0 0 {name=l42 sig_type=std_logic lab=NEG_N}
 C {devices/lab_pin.sym} 460 -510 0 1 {name=l43 sig_type=std_logic lab=UP_nb}
 C {devices/lab_pin.sym} 460 -540 0 1 {name=l44 sig_type=std_logic lab=VSS}
@@ -226,7 +227,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 680 -570 0 1 {name=l45 sig_type=std_logic lab=UP_nb}
-C {devices/lab_pin.sym} 640 -540 0 0 {name=l46 sig_type=std_logic lab=MOVE}
+C {devices/lab_pin.sym} 640 -540 0 0 {name=l46 sig_type=std_logic lab=P2_N}
 C {devices/lab_pin.sym} 680 -510 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 -540 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -540 0 0 {name=MP13
@@ -262,7 +263,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 -510 0 1 {name=l53 sig_type=std_logic lab=UP_pm}
-C {devices/lab_pin.sym} 1080 -540 0 0 {name=l54 sig_type=std_logic lab=MOVE_N}
+C {devices/lab_pin.sym} 1080 -540 0 0 {name=l54 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 1120 -570 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1120 -540 0 1 {name=l56 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 -540 0 0 {name=MP15
@@ -279,7 +280,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 -510 0 1 {name=l57 sig_type=std_logic lab=UP}
+C {devices/lab_pin.sym} 1340 -510 0 1 {name=l57 sig_type=std_logic lab=UP_N}
 C {devices/lab_pin.sym} 1300 -540 0 0 {name=l58 sig_type=std_logic lab=NEG_N}
 C {devices/lab_pin.sym} 1340 -570 0 1 {name=l59 sig_type=std_logic lab=UP_pm}
 C {devices/lab_pin.sym} 1340 -540 0 1 {name=l60 sig_type=std_logic lab=VDD}
@@ -297,8 +298,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1560 -510 0 1 {name=l61 sig_type=std_logic lab=UP}
-C {devices/lab_pin.sym} 1520 -540 0 0 {name=l62 sig_type=std_logic lab=MOVE}
+C {devices/lab_pin.sym} 1560 -510 0 1 {name=l61 sig_type=std_logic lab=UP_N}
+C {devices/lab_pin.sym} 1520 -540 0 0 {name=l62 sig_type=std_logic lab=P2_N}
 C {devices/lab_pin.sym} 1560 -570 0 1 {name=l63 sig_type=std_logic lab=UP_pm}
 C {devices/lab_pin.sym} 1560 -540 0 1 {name=l64 sig_type=std_logic lab=VDD}
 T {Break before make} -40 -290 0 0 0.4 0.4 {}

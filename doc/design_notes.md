@@ -220,3 +220,31 @@ Bypass alone moved the +31 figure to 0.1072 mV. Over the eight ff_hot samples th
 ## A sign change of the DAC disturbs the auto-zero at ss_cold
 
 The state residual at ss_cold read 0.196 LSB rms against 0.023 LSB at tt (`signoff sim signoff/rodvoiceadc.toml track --corner ss_cold`, extracted array, with an earlier cut of the new input gates). Almost all of it sat in pairs of cycles in the ramp through zero: +0.85 LSB in each cycle where PRED stepped from -1 to 0 and -0.83 LSB in each where it stepped from 0 to -1, and nothing where it stepped between 0 and +1. Those are the steps that change POL. In phi1 every dac_switch sets its unit from its sign input whether the unit is selected or not, so a change of POL moves all 31 magnitude units of each DAC half by the reference span at the LCLK update edge, 154 ns before phi1 ends. The OTA, auto-zeroed in unity feedback, takes that on its outputs. In cycle 150 OUTN - OUTP went from 26 mV to -878 mV at the edge, rang through +163 mV, and was still 94 mV from its level at the end of phi1, against 0.2 mV in a cycle without a sign change. The auto-zero therefore stores part of the kick, which the next phi2 integrates and the next sign change takes back. The error comes and goes in consecutive cycles, so its spectrum has a zero at DC and little of it falls in the band, which was not measured. The track error and the code comparison did not see it. At tt and ff_hot the auto-zero settles in time. The row state_residual stays pending at ss_cold. A fix would hold unselected units still across a change of POL in phi1, or move the update edge earlier, and either must be checked against the DAC sign and settling rows.
+
+The fix holds every unselected unit still. dac_switch now computes UP = SEL and (NEG xnor P2) in one complex gate followed by an inverter (xschem/dac_switch.sch), so an unselected unit rests on VREFN in both phases, whatever its sign input, and a selected unit moves as before. A change of POL then moves only the units whose selection changes, one unit for each step of PRED, like the stabilizing unit that moves in every phi1 anyway. The charge each unit moves in phi2 is the same as before, so the model and the DAC's charge equation do not change. It departs from the plan's phase table, which puts every magnitude unit at the level of its sign in phi1. With the new gate (`signoff sim signoff/rodvoiceadc.toml track --corner ss_cold` and `--corner tt`, schematic blocks with the extracted array) the state residual read 0.0137 LSB rms at ss_cold and 0.0123 LSB at tt, track error 0.53 and 0.57 LSB, and the code comparison 2 LSB at both. The DAC sign bench still gives sign_match = 1, settling read 158.7 ns (mid-scale) and 141.3 ns (peak) at ss_cold and 140.2 and 181.7 ns at tt, and offset_codes at ff, 1.62 V, 85 C gave a worst offset of 0.0754 mV and a transfer difference of 58.25 uV (57.6 uV before). Each of those is one run at one corner.
+
+## The tail fault had moved to another device
+
+The planted fault ota_tail_length was written when the OTA's tail was W = 16 um with four fingers. The tail later became W = 32 um with eight, and `patch` still applied the fault with a fuzz of 2, 171 lines down, to the first `L=1` it found: MNB1, one of the folding current sinks. The fault was still caught, but its header described a device it no longer touched. It was found when the patch was applied in a scratch copy and the netlist still showed MT at L = 1. The patch was rewritten against the present tail, and it now applies with no offset and no fuzz.
+
+## Planted faults aimed at the stability bench
+
+The planted faults on the OTA tail and on the PMOS cascode bias were aimed at integrator_settling and sndr. A fault reruns its row at every corner, and the settling transient with a slowed OTA took 9 to 12 minutes a corner, and the model bench 24 runs, about 13 minutes of a two-core CI run between them. Both faults slow the integrator's loop, so they are now aimed at a new project row, integrator_ugf, read from the stability bench's .ac runs, which take seconds. The row holds the differential loop's unity-gain frequency to at least 5.5 MHz: a single-pole loop needs ln(1000) = 6.9 time constants to settle to 0.1%, and the settling row allows 200 ns, so the time constant may be at most 29 ns even with no slewing and no edge delay. The schematic gives 12.3 to 13.0 MHz over the corners. With the faults planted in a scratch copy (`signoff run signoff/rodvoiceadc.toml --only faults`) the row read 2.57 to 2.92 MHz with the long tail and 0.28 to 0.30 MHz with the short cascode diode, at all three corners. At tt the stability bench printed a loop gain at 10 kHz of 37.6 dB with the long tail and 10.7 dB with the short diode, against 54.8 dB without a fault.
+
+## Solver tolerances of the offset and whole-converter decks
+
+The offset decks spend most of their time at the clock edges: the code-0 offset_codes deck at tt and 1.62 V takes about 12,400 accepted and 4,500 rejected time points in 16 cycles, 28% of them in the 4.5 cycles of reset, where the clocks already run. Each row below is one run of that deck outside signoff, with the netlists of the two-core CI run of 077fc54, and the figure is the code-0 offset.
+
+| Option added to KLU | Accepted | Rejected | Offset |
+|---|---|---|---|
+| none | 12,422 | 4,491 | 9.504 uV |
+| itl4 = 20, 40 or 100 | 12,422 | 4,491 | 9.504 uV |
+| tmax 100 ns (tstep 100n) | 11,668 | 4,460 | 9.487 uV |
+| trtol = 30 | 5,954 | 1,878 | 9.602 uV |
+| chgtol = 1e-12 | 3,133 | 528 | 4.172 uV |
+
+The truncation error of the charges sets the step, so trtol and chgtol are the only settings that matter, and itl4 changes nothing in this build. trtol = 30 more than halves the time, but on the offset bench at tt it moved sample 1 from 16.54 to 17.24 uV and sample 2 from 25.85 to 22.55 uV, more than the 1 uV the figures are quoted to, and on cm_startup at tt it moved the first common-mode sample by 6 mV and the start-up counts from 5 to 16 (from VDD) and 15 (from VSS). chgtol = 1e-13 in the whole-converter deck at tt cut its time from 6.62 to 3.49 s a cycle (two runs side by side on one machine), but the track error went from 0.57 to 2.37 LSB and the code comparison from 2 to 4 LSB, so the summing nodes' charge needs the default tolerance. reltol = 1e-3 in cm_startup moved the common mode by 7 mV. None of these was taken.
+
+## Records cut for two cores
+
+The offset and offset_codes decks now end at 15.3 us, 60 ns after their last state sample, instead of 16 us. On the offset bench at tt (two samples) every printed digit stayed the same. KLU went into the settling deck (0.003 ns and 0.045 ns moves at tt, against the 0.1 ns the figures are quoted to) and the logic co-simulation (both error counts 0 at tt). cm_startup reads 12 cycles after the release instead of 16, since the counts and the closeness of every sample to the 1 mV band, read from the 16-cycle records of the CI run of 077fc54, give the same counts at every corner. Record lengths and tolerances are given in each deck. The project rows of the offset_codes bench now come first among the project rows, because signoff starts the benches in the order of their rows, and in the CI run of 077fc54 the offset_codes run at ff_hot started last and ran alone for 11 minutes while the other core stood idle.
