@@ -33,8 +33,12 @@ Xfe vin vrefp vrefn outp outn p1 p1b p1e p1eb p2 p2b p2e p2eb cirst cirstb rst r
 Xcmp outn outp latch rstb dec decb vdd 0 comparator
 
 * KLU cuts the run by about 40% and moves the figure by 0.01 uV. Device
-* bypass is left out, since it moved the figure by up to 1.9 uV.
-.option klu
+* bypass is left out, since it moved the figure by up to 1.9 uV. The charges'
+* truncation error sets the step, and trtol = 14 (default 7) took a fifth of
+* the iterations away and moved the figure by at most 0.27 uV over the eight
+* ff_hot samples and 0.07 uV at tt, under the 1 uV it is quoted to; trtol = 30
+* moved it by 3.3 uV.
+.option klu trtol=14
 * The record ends 60 ns after the last state sample (cycle 15); the
 * figures came out the same to every printed digit as with a 16 us
 * record (offset bench, tt, two samples).

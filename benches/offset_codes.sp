@@ -49,8 +49,10 @@ Xfe vin vrefp vrefn outp outn p1 p1b p1e p1eb p2 p2b p2e p2eb cirst cirstb rst r
 + pol polb dx dxb mag0 mag1 mag2 mag3 mag4 ibias 0 vdd 0 frontend
 Xcmp outn outp latch rstb dec decb vdd 0 comparator
 
-* KLU alone, since device bypass moved the +31 figure by 10 uV
-.option klu
+* KLU without device bypass, which moved the +31 figure by 10 uV. trtol = 14
+* (default 7), as in the offset bench, moved the offsets at ff, 1.62 V, 85 C
+* by at most 0.7 uV (code -31) and the transfer figure from 58.25 to 58.42 uV.
+.option klu trtol=14
 * The record ends 60 ns after the last state sample (cycle 15); the
 * figures came out the same to every printed digit as with a 16 us
 * record (offset bench, tt, two samples).

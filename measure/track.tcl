@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure record.tcl]
 source [file join $root measure least_squares.tcl]
+source [file join $root measure spiceinit.tcl]
 
 # Record
 # Cycle k runs from k*T, with phi1 (CLK high) from k*T + T/4 to k*T + 3T/4,
@@ -88,13 +89,7 @@ proc write_deck {folder cycles options} {
     file mkdir $folder
 
     # signoff's own ngspice settings, one thread a run
-    write_text [file join $folder .spiceinit] [join {
-        "set num_threads=1"
-        "set ng_nomodcheck"
-        "set norefvalue"
-        "set numdgt=10"
-        "set ngbehavior=hsa"
-    } "\n"]\n
+    write_spiceinit $folder
 
     # A command bench gets no $ROOT, so the co-simulation include is copied with the path filled in.
     set cosim [string map [list {$ROOT} $root] \

@@ -1,6 +1,7 @@
 # Block decks of the model parameters, run through the corner's header and cells
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root measure spiceinit.tcl]
 
 proc fail {message} {
     puts stderr "[file tail $::argv0]: $message"
@@ -27,6 +28,7 @@ proc enter_run {} {
     }
     if {![file executable $binary]} { fail "no model binary $binary (make model)" }
     cd $env(SIGNOFF_DIR)
+    write_spiceinit .
 }
 
 # The run without mismatch samples has an empty seed, and takes seed 0

@@ -243,7 +243,17 @@ The offset decks spend most of their time at the clock edges: the code-0 offset_
 | trtol = 30 | 5,954 | 1,878 | 9.602 uV |
 | chgtol = 1e-12 | 3,133 | 528 | 4.172 uV |
 
-The truncation error of the charges sets the step, so trtol and chgtol are the only settings that matter, and itl4 changes nothing in this build. trtol = 30 more than halves the time, but on the offset bench at tt it moved sample 1 from 16.54 to 17.24 uV and sample 2 from 25.85 to 22.55 uV, more than the 1 uV the figures are quoted to, and on cm_startup at tt it moved the first common-mode sample by 6 mV and the start-up counts from 5 to 16 (from VDD) and 15 (from VSS). chgtol = 1e-13 in the whole-converter deck at tt cut its time from 6.62 to 3.49 s a cycle (two runs side by side on one machine), but the track error went from 0.57 to 2.37 LSB and the code comparison from 2 to 4 LSB, so the summing nodes' charge needs the default tolerance. reltol = 1e-3 in cm_startup moved the common mode by 7 mV. None of these was taken.
+The truncation error of the charges sets the step, so trtol and chgtol are the only settings that matter, and itl4 changes nothing in this build. trtol = 30 more than halves the time, but on the offset bench at tt it moved sample 1 from 16.54 to 17.24 uV and sample 2 from 25.85 to 22.55 uV, more than the 1 uV the figures are quoted to, and on cm_startup at tt it moved the first common-mode sample by 6 mV and the start-up counts from 5 to 16 (from VDD) and 15 (from VSS). chgtol = 1e-13 in the whole-converter deck at tt cut its time from 6.62 to 3.49 s a cycle (two runs side by side on one machine), but the track error went from 0.57 to 2.37 LSB and the code comparison from 2 to 4 LSB, so the summing nodes' charge needs the default tolerance. reltol = 1e-3 in cm_startup moved the common mode by 7 mV.
+
+A smaller step, trtol = 14, was then tried on the offset decks with the new DAC gate. On one offset run at tt (sample 1, each run on a core of its own, `rusage all`) it cut the iterations from 70,523 to 56,355 and the time from 124 to 94 s. Over the eight ff_hot samples the offset moved by at most 0.27 uV (sample 7, 33.56 to 33.83 uV; sample 5, the worst, 118.19 to 117.94 uV), at tt by 0.07 uV, and on offset_codes at ff, 1.62 V, 85 C by at most 0.7 uV (code -31), with the transfer figure going from 58.25 to 58.42 uV. Those moves are under the 1 uV that the offsets are quoted to, so both offset decks take trtol = 14. On cm_startup at tt it kept the counts but moved the first common-mode sample by 0.12 mV, more than the 0.1 mV resolution of the levels, so cm_startup keeps the default.
+
+## Command benches ran ngspice on two threads
+
+signoff starts the decks of deck benches with its own settings, one thread a run among them. A command bench runs ngspice itself, and only the whole-converter bench wrote those settings into its folder. The offset_codes decks and the model's parameter decks (model, rails, psrr and offset_codes) ran without them, and ngspice then starts two threads: a run outside signoff took 252 s of user time in 151 s. measure/spiceinit.tcl now writes the settings for every command bench (model/decks.tcl calls it on entering the run folder). The model's parameters at tt, samples 1 and 2, and every offset_codes figure at ff, 1.62 V, 85 C came out the same to every printed digit with one thread as with two.
+
+## The DAC gate's cost in simulation
+
+The new dac_switch gate toggles P2_N and its inner nodes in all twelve switches at every edge of P2, where the old one moved only in selected units. On the offset deck at tt (sample 1, each run on a core of its own) it took 70,523 iterations and 124 s against 68,662 and 112 s with the old gate, and the whole-converter run at tt and ss_cold took about 3% longer in the CI run. A variant that gates P2 with SEL first, so that nothing in an unselected unit toggles, needs four more devices a switch; it took 71,567 iterations and 140 s on the same deck, and it changes the mismatch draws of every device after it, so it was not taken.
 
 ## Records cut for two cores
 
