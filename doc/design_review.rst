@@ -141,7 +141,7 @@ A review of the signed-off design ran the benches at the edges of the specificat
      - The agreement row compared codes, and one flipped decision is 2 LSB, so it sat at its limit and could not see an error at the scale of the harmonic rows (a -73 dBc harmonic at -3 dBFS is about 0.005 LSB).
      - medium
      - The whole-converter run reads the integrator state at each LATCH edge and replays each cycle through the model from the transistors' own state, code and DOUT. The offset bench reads the front end's step at five codes against the model's charge equation, and the settling bench adds a case at the signal's peak.
-     - track bench at every corner (figures residual_mean_lsb, residual_rms_lsb and the cubic fit), row state_residual at every corner. Its first miss at ss_cold came from the DAC: a change of PRED's sign moved every unselected unit in phi1 and disturbed the auto-zero, and dac_switch now holds unselected units on VREFN in both phases (design notes). offset_codes bench and row transfer_agreement. Row integrator_settling takes the worse of the mid-scale and peak cases, and the peak case is the worse at tt and ff_hot (182.0 and 169.3 ns against 140.2 and 134.6 ns at mid-scale in the CI run).
+     - track bench at every corner (figures residual_mean_lsb, residual_rms_lsb and the cubic fit), row state_residual at every corner. Its first miss at ss_cold came from the DAC: a change of PRED's sign moved every unselected unit in phi1 and disturbed the auto-zero, and dac_switch now holds unselected units on VREFN in both phases (design notes). offset_codes bench and row transfer_agreement. Row integrator_settling takes the worse of the mid-scale and peak cases, and the peak case is the worse at tt and ff_hot (181.7 and 169.1 ns against 140.2 and 134.9 ns at mid-scale in the CI run of 24d1033).
    * - E3
      - No run held VIN at a rail, though the datasheet says that a rail input cannot wind the integrator up.
      - low
@@ -155,5 +155,5 @@ A review of the signed-off design ran the benches at the edges of the specificat
    * - E5
      - `.ci/run` pinned to two cores took 163 minutes, over CI's 120.
      - high
-     - One whole-converter run a corner instead of two, device bypass in that run, KLU and bypass in the offset decks, block records as long as their figures need, and time-outs at least twice each bench's run time.
-     - The clean-clone `taskset -c 0,1 bash .ci/run` recorded in the README, with the CPU minutes of each bench. It took 117.1 minutes, under CI's 120 but over the 100 minutes aimed at, so E5 is not closed. The offset decks and the planted fault on the OTA tail are the largest costs left.
+     - One whole-converter run a corner instead of two, device bypass in that run, KLU and a looser truncation tolerance (trtol 14) in the offset decks, block records as long as their figures need, planted faults aimed at short benches, and time-outs at least twice each bench's run time.
+     - The clean-clone `taskset -c 0,1 bash .ci/run` recorded in the README, with the CPU minutes of each bench. It took 82.5 minutes with SIGNOFF PASS for both configurations. A first round took 117.1 minutes; the planted faults on the OTA were then aimed at the stability bench's row integrator_ugf, the offset decks went to trtol 14 and end after their last sample, settling and the logic co-simulation took KLU, cm_startup reads 12 cycles after the release, and the offset_codes rows start first (design notes).

@@ -35,7 +35,7 @@ In units of one LSB (23.4 mV, a 64th of VREFP - VREFN), with the input x measure
 
 where u is the integrator state, y the decision (+1 for DOUT = 1) and p the predictor. The integrator therefore only ever holds the difference between the input and the prediction plus the stabilizing LSB, about two LSBs of swing at any input. The predictor's mean is exact, and it dithers by one LSB around the input.
 
-Phi1 (CLK high) auto-zeroes the OTA, fills sampling capacitor A from VIN and sets up the DAC's bottom plates. Phi2 (CLK low) closes Ci around the OTA and moves the charge of B's input and the DAC onto it. The two sampling capacitors are filled on alternate half-cycles, which turns the single-ended input into a balanced charge. Each one is split into halves tied to VREFP and VREFN, so the common mode comes from charge sharing with no VCM buffer. The comparator fires at the end of phi2. The logic clock LCLK captures the decision into DOUT at least 20 ns later, and its falling edge steps the counter from DOUT alone, so a slow decision can never reach the counter bits differently. After ten equal decisions in a row the overload rule resets Ci in the next phi1, which keeps a large input step from winding the integrator up.
+Phi1 (CLK high) auto-zeroes the OTA, fills sampling capacitor A from VIN and sets up the DAC's bottom plates: each selected unit at the level of its sign, and each unselected unit on VREFN, where it stays in phi2. Phi2 (CLK low) closes Ci around the OTA and moves the charge of B's input and the DAC onto it. The two sampling capacitors are filled on alternate half-cycles, which turns the single-ended input into a balanced charge. Each one is split into halves tied to VREFP and VREFN, so the common mode comes from charge sharing with no VCM buffer. The comparator fires at the end of phi2. The logic clock LCLK captures the decision into DOUT at least 20 ns later, and its falling edge steps the counter from DOUT alone, so a slow decision can never reach the counter bits differently. After ten equal decisions in a row the overload rule resets Ci in the next phi1, which keeps a large input step from winding the integrator up.
 
 ## Pins
 
@@ -61,7 +61,7 @@ Phi1 (CLK high) auto-zeroes the OTA, fills sampling capacitor A from VIN and set
 | comparator | xschem/comparator.sch | StrongARM latch with an SR output, cleared by RST_N |
 | clkgen | xschem/clkgen.sch | non-overlapping phases, early phases, LATCH, LCLK timed by poly resistors and MIM capacitors, CIRST |
 | unit_array | xschem/unit_array.sch, layout/unit_array.tcl | 192 cap_mim_m3_1 units of 7 x 7 um, one instance each (schematic made by tools/gen_unit_array.tcl), drawn in Magic as a 12 x 16 common-centroid core with a dummy ring |
-| dac_switch | xschem/dac_switch.sch | bottom-plate switch of one DAC bit, one signed input |
+| dac_switch | xschem/dac_switch.sch | bottom-plate switch of one DAC bit, one signed input; an unselected bit rests on VREFN |
 | input_switch | xschem/input_switch.sch | LVT transmission gates of one sampling capacitor, standard-Vt reference switches |
 | integrator | spice/integrator.spice | OTA, CMFB, auto-zero and Ci switches, Ci, Ci reset |
 | frontend | spice/frontend.spice | input switches, array, DAC switches, integrator |
@@ -72,37 +72,38 @@ The predictor runs inside ngspice through d_cosim and Icarus (benches/include/pr
 
 ## Results
 
-The unit array is drawn in Magic and extracted with capacitance only, and every bench of signoff/rodvoiceadc.toml simulates that extracted array. The other blocks are simulated from their schematic netlists, and the predictor runs as its RTL in d_cosim, as kit gates, or inside the model. The figures below come from `signoff run signoff/rodvoiceadc.toml` in one `.ci/run` on a clean clone pinned to two cores (`taskset -c 0,1`) on 2026-12-24 (commit 077fc54, started 00:49 UTC), at the typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, -40 C) and fast-hot (ff, 1.98 V, 85 C) corners. The worst value over the corners is given, and rows with mismatch take 8 fixed-seed samples at each corner. The gate change of the input switches changed the mismatch draws of every device after them, so a sample number names other draws than in earlier runs (design notes). doc/datasheet.md gives every row with its source. That run ended with 41 of 42 rows met and the state residual pending at ss_cold, as signoff/pending lists.
+The unit array is drawn in Magic and extracted with capacitance only, and every bench of signoff/rodvoiceadc.toml simulates that extracted array. The other blocks are simulated from their schematic netlists, and the predictor runs as its RTL in d_cosim, as kit gates, or inside the model. The figures below come from `signoff run signoff/rodvoiceadc.toml` in one `.ci/run` on a clean clone pinned to two cores (`taskset -c 0,1`) on 2026-12-24 (commit 24d1033, started 06:02 UTC), at the typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, -40 C) and fast-hot (ff, 1.98 V, 85 C) corners. The worst value over the corners is given, and rows with mismatch take 8 fixed-seed samples at each corner. The gate change of the input switches changed the mismatch draws of every device after them, so a sample number names other draws than in earlier runs (design notes). doc/datasheet.md gives every row with its source. That run ended with all 43 rows met and SIGNOFF PASS for both configurations, and signoff/pending is empty.
 
 | Row | Limit | Worst | From | At |
 |---|---|---|---|---|
 | SNDR, -3 dBFS, narrowband (300 to 3400 Hz) | at least 70 dB | 78.7 dB | model, extracted array, noise estimated from .noise | ss_cold, sample 3 |
 | Worst harmonic, same conditions | at most -73 dBc | -81.1 dBc | model, extracted array | ff_hot, sample 3 |
 | SNDR, -3 dBFS, wideband (50 to 7000 Hz), project row | at least 70 dB | 77.3 dB | model, extracted array, noise estimated from .noise | ss_cold, sample 2 |
-| PSRR, 1 kHz ripple (stretch) | at least 60 dB | 134.8 dB | model, supply gains from .ac | ss_cold |
+| PSRR, 1 kHz ripple (stretch) | at least 60 dB | 134.7 dB | model, supply gains from .ac | ss_cold |
 | PSRR at ff, 85 C and 1.62 V, project row (stretch) | at least 60 dB | 67.8 dB | model, supply gains from .ac | ff_hot at 1.62 V |
 | Model against transistors, largest code difference over 201 cycles from the release | at most 2 LSB | 2 LSB | model and transistors, extracted array | every corner |
-| State residual against the model, rms, project row | at most 0.05 LSB | 0.197 LSB, pending (0.023 at tt, 0.017 at ff_hot) | model and transistors, extracted array | ss_cold |
-| Predictor tracks DC and a slow ramp (track_error_lsb) | at most 1.5 LSB | 0.57 LSB | extracted array | tt and ss_cold |
-| Integrator settling to 0.1%, wideband, mid-scale and signal peak | at most 200 ns | 182.0 ns (peak case; 158.4 ns at mid-scale, ss_cold) | extracted array | tt |
+| State residual against the model, rms, project row | at most 0.05 LSB | 0.0158 LSB (0.0123 at tt, 0.0137 at ss_cold) | model and transistors, extracted array | ff_hot |
+| Predictor tracks DC and a slow ramp (track_error_lsb) | at most 1.5 LSB | 0.57 LSB | extracted array | tt |
+| Integrator settling to 0.1%, wideband, mid-scale and signal peak | at most 200 ns | 181.7 ns (peak case; 158.7 ns at mid-scale, ss_cold) | extracted array | tt |
 | Integrator phase margin, wideband | at least 60 deg | 82.4 deg | schematic | ss_cold |
+| Integrator loop unity-gain frequency, wideband, project row | at least 5.5 MHz | 12.3 MHz | schematic | ss_cold |
 | CMFB loop phase margin, wideband | at least 45 deg | 97.9 deg | schematic | ff_hot |
 | CMFB loop gain at 10 kHz, project row | at least 20 dB | 32.7 dB | schematic | ss_cold |
 | CMFB loop unity crossings, project row | exactly 1 | 1 | schematic | every corner |
 | Common-mode start-up from either rail | at most 10 cycles | 7 cycles | extracted array | ff_hot |
 | Input-referred offset after auto-zero | at most 1.5 mV | 0.118 mV | extracted array | ff_hot, sample 5 |
-| Offset at codes -31, 0 and +31 with VIN at the code, 1.62 V, project row | at most 1.5 mV | 0.075 mV | extracted array | ff_hot at 1.62 V |
-| Static transfer against the model's charge equation, codes -31 to +31, 1.62 V, project row | at most 94 uV | 57.6 uV (at +31) | extracted array and model | ff_hot at 1.62 V |
+| Offset at codes -31, 0 and +31 with VIN at the code, 1.62 V, project row | at most 1.5 mV | 0.076 mV | extracted array | ff_hot at 1.62 V |
+| Static transfer against the model's charge equation, codes -31 to +31, 1.62 V, project row | at most 94 uV | 58.4 uV (at +31) | extracted array and model | ff_hot at 1.62 V |
 | 6-bit DAC INL | at most 0.02 LSB | 0.0034 LSB | extracted array | ff_hot, sample 2 |
-| Power, wideband, analog and logic gates | at most 0.7 mW | 0.430 mW | extracted array | tt |
-| Power, narrowband, analog and logic gates, project row | at most 0.35 mW | 0.240 mW | extracted array | tt |
+| Power, wideband, analog and logic gates | at most 0.7 mW | 0.426 mW | extracted array | tt |
+| Power, narrowband, analog and logic gates, project row | at most 0.35 mW | 0.236 mW | extracted array | tt |
 | Comparator decision, 1 mV input | at most 3 ns | 0.82 ns | schematic | ss_cold |
 | Non-overlap gap | at least 2 ns | 3.78 ns, and 3.00 ns at ff, 1.98 V, -40 C | schematic, on the extracted array | ff_hot |
 | LATCH after P2E | at least 0.5 ns | 1.04 ns | schematic, on the extracted array | ff_hot |
-| LCLK capture edge after the comparator fires | at least 20 ns | 28.1 ns | schematic, on the extracted array | ff_hot |
-| LCLK update edge after the capture edge | at least 20 ns | 28.4 ns | schematic, on the extracted array | ff_hot |
-| LCLK update edge ahead of the end of phi1 | at least 100 ns | 156.6 ns | schematic, on the extracted array | ss_cold |
-| Ci left after one overload reset | at most 0.1 LSB | 0.013 LSB | extracted array | tt |
+| LCLK capture edge after the comparator fires | at least 20 ns | 28.5 ns | schematic, on the extracted array | ff_hot |
+| LCLK update edge after the capture edge | at least 20 ns | 28.3 ns | schematic, on the extracted array | ff_hot |
+| LCLK update edge ahead of the end of phi1 | at least 100 ns | 156.5 ns | schematic, on the extracted array | ss_cold |
+| Ci left after one overload reset | at most 0.1 LSB | 0.014 LSB | extracted array | tt |
 | Input switch on-resistance over VIN | at most 10 kOhm | 1608 Ohm | schematic | ss_cold |
 | PRED's mean error with VIN at a rail, 1,000 cycles, project row | at most 1.5 LSB | 1.08 LSB | model | tt |
 | Cycles to recover from a rail, project row | at most 10 cycles | 0 | model | every corner |
@@ -115,9 +116,9 @@ The drawn array has its own configuration, signoff/unit_array.toml, which runs D
 
 ![Unit array layout](doc/plots/unit_array.png)
 
-The four planted faults were each caught in that run: a short OTA tail device fails integrator_settling (227.1 to 237.6 ns), a bias cascode diode drawn at the minimum length cuts the OTA's gain to about 4 and fails sndr (58.3 to 61.5 dB in all 24 runs), the overload rule counting to nine fails the predictor's testbench (284 failures), and the layout window fails array_inl (0.0149 LSB).
+The four planted faults were each caught in that run: a long OTA tail device (L = 10 for 1) slows the integrator's loop to a unity-gain frequency of 2.57 to 2.92 MHz and fails integrator_ugf, a bias cascode diode drawn at the minimum length cuts the OTA's gain to a few and its loop to 0.28 to 0.30 MHz, which fails the same row, the overload rule counting to nine fails the predictor's testbench (284 failures), and the layout window fails array_inl (0.0149 LSB).
 
-The plot shows the whole converter at tt with the extracted array, from the 221-cycle record of the track bench at tt in the CI run above (track_error_lsb 0.57, plotted by tools/plot_track.py): PRED acquires x = -27.7 LSB from reset, holds it, steps to -5 and follows a ramp of 0.1 LSB per cycle through zero. `make run` makes the same plot in build/track_tt.png.
+The plot shows the whole converter at tt with the extracted array, from the 221-cycle record of the track bench at tt in the CI run above (track_error_lsb 0.57, plotted by tools/plot_track.py from that run's record): PRED acquires x = -27.7 LSB from reset, holds it, steps to -5 and follows a ramp of 0.1 LSB per cycle through zero. `make run` makes the same plot in build/track_tt.png.
 
 ![Whole converter at tt](doc/plots/track_tt.png)
 
@@ -127,13 +128,13 @@ doc/crossings.md holds the block benches at the crossings of the specification's
 
 Records too long for the transistors run on a cycle model (model/rodvoiceadc_model.sv), a real-number SystemVerilog module around the predictor RTL, compiled by Verilator in the build (`make model`). Each cycle it integrates the charge that the input, the DAC code and the stabilizing unit move in phi2, from every bottom plate's capacitance to SP and SN in the extracted array under the sample's own seed. It leaks the state by the OTA's finite gain, clips it at the OTA's swing and decides against the comparator's offset, and an overload leaves the Ci residual. model/params.tcl takes these from short decks of the blocks at the same corner and sample: array .ac, OTA .op and .ac at each output level, an 81-decision comparator ramp, one Ci reset from each clip level and .noise. The model's noise is a seeded term sized from the .noise runs, so every SNDR figure is an estimate in its noise part, and it counts the whole phi2 output noise as kept in Ci, which overstates it.
 
-The `model` bench runs the parameters and then 65,536 cycles of a -3 dBFS tone in each mode: 1022 Hz (bin 67) at 1 MHz for the narrowband rows and 1007 Hz (bin 33) at 2 MHz for the wideband row. model/spectrum.py measures SNDR over the band and the worst of H2 to H9 inside it, with a Hann window, and tests/test_spectrum.py tests it on tones with known answers. One run, parameters of both modes included, took 13.7 s of one core in that CI run, and the Verilator record itself takes 0.06 s.
+The `model` bench runs the parameters and then 65,536 cycles of a -3 dBFS tone in each mode: 1022 Hz (bin 67) at 1 MHz for the narrowband rows and 1007 Hz (bin 33) at 2 MHz for the wideband row. model/spectrum.py measures SNDR over the band and the worst of H2 to H9 inside it, with a Hann window, and tests/test_spectrum.py tests it on tones with known answers. One run, parameters of both modes included, took about 16.5 s of one core in that CI run (24 runs in 6.6 CPU-minutes), and the Verilator record itself takes 0.06 s.
 
-PSRR comes from the front end's supply gains in .ac, with each phase's switches held static, put through the model as a 1 kHz VDD ripple. The circuit has no mismatch there, so it is symmetric and the figure (134.8 to 135.5 dB at the corners' own supplies in the CI run below) is an optimistic bound that misses effects at the switching instants. The same bench at ff_hot with VDD at 1.62 V gives 67.8 dB (row psrr_low_supply), where the input gates' and DAC switches' off PMOS leak with only 0.12 V of gate drive. With the old input gates it gave 34.5 dB (design notes).
+PSRR comes from the front end's supply gains in .ac, with each phase's switches held static, put through the model as a 1 kHz VDD ripple. The circuit has no mismatch there, so it is symmetric and the figure (134.7 to 135.5 dB at the corners' own supplies in the CI run below) is an optimistic bound that misses effects at the switching instants. The same bench at ff_hot with VDD at 1.62 V gives 67.8 dB (row psrr_low_supply), where the input gates' and DAC switches' off PMOS leak with only 0.12 V of gate drive. With the old input gates it gave 34.5 dB (design notes).
 
 The `rails` bench (model/rails.tcl) holds the model's input at each rail, 32 LSB from mid-scale, for 1,100 cycles after reset, then ramps it back to 16 LSB inside at 0.5 LSB a cycle, in both modes with the model's noise on. PRED clamps at 31, so its mean over the last 1,000 cycles at a rail sits about 1 LSB short of the input by design, and the row rail_error holds it within 1.5 LSB. In the CI run below PRED's mean sat 1.02 to 1.08 LSB inside the rail at every corner and in both modes, the overload rule reset Ci 82 to 89 times in the 1,000 cycles, so the integrator never wound up, and PRED's mean was within 1.5 LSB of the ramp from its first cycle (0 cycles to recover). tests/test_rails.tcl tests the rail figures on synthetic records.
 
-The `track` bench (measure/track.tcl) runs the whole converter once at each corner, wideband at 2 MHz with the predictor in d_cosim, and takes three sets of figures from that one record. RST_N is held for 20 cycles, PRED acquires x = -27.7 LSB, holds it, steps to -5 LSB at 0.69 LSB a cycle and follows a ramp of 0.1 LSB a cycle through zero, and the record runs 221 cycles. The track error compares PRED's 4-cycle mean with the input over the DC hold and the ramp. The model then runs from reset on the record's own VIN with the corner's parameters and its noise off, and measure/code_diff.tcl takes the largest difference of the signed codes over the 201 cycles from the release (model_agreement). One flipped decision is 2 LSB, so that figure sees only whole decisions. The state residual looks closer. OUTN - OUTP is read at each LATCH edge, and each cycle is replayed through the model's charge equation (the harness's +replay mode) from the transistors' own state, code and DOUT, so no error carries from one cycle to the next. The residual, transistors less model in LSB of input, leaves out overload cycles and states beyond half the OTA's clip level. The charge on the sampling capacitors lags VIN at the source by about 24 ns, and measure/track.tcl fits that lag together with a cubic of VIN (measure/residual.tcl), since a delay of the input is not an error of the transfer. The row state_residual holds its rms to 0.05 LSB: a white error of that size puts 0.0042 LSB rms into the 7 kHz band, 71.7 dB under a -3 dBFS tone, so alone it would still hold the 70 dB rows. In the CI run below the rms residual was 0.023 LSB at tt and 0.017 LSB at ff_hot, with fitted lags of 22.5 and 25.1 ns. At ss_cold it was 0.197 LSB, and the row is pending there: each change of PRED's sign moves every DAC unit in phi1, the auto-zeroed OTA has not settled from that kick when phi1 ends, and about 0.85 LSB goes into Ci for one cycle and comes back in the next (design notes). The cubic fit's curvature implies an H2 of -87.4 dBc and an H3 of -111.2 dBc at -3 dBFS at tt, -64.9 and -73.0 dBc at ff_hot, and -48.3 and -56.9 dBc at ss_cold, where the sign-change pairs dominate it. The record does not pin the curvature down: its input sits at -27.7 LSB or moves between -27.7 and +5 LSB at two slopes, so the lag and the curvature trade against each other, and lags 1.6 ns apart moved the tt figure from -77 to -70 dBc on one record. The static transfer of the offset_codes bench is the firmer measure. There the front end departs from the model's charge equation by at most 8 uV (0.00034 LSB) at codes -16 and +16 at every corner, and an error of that size in the transfer is at most -96 dBc of a -3 dBFS tone, so the fitted curvature comes from the record's dynamics and not from the transfer. tests/test_track.tcl tests the code comparison, the LATCH reading and the replay on synthetic records whose states follow the charge equation exactly, with known offsets, lags and cubics added.
+The `track` bench (measure/track.tcl) runs the whole converter once at each corner, wideband at 2 MHz with the predictor in d_cosim, and takes three sets of figures from that one record. RST_N is held for 20 cycles, PRED acquires x = -27.7 LSB, holds it, steps to -5 LSB at 0.69 LSB a cycle and follows a ramp of 0.1 LSB a cycle through zero, and the record runs 221 cycles. The track error compares PRED's 4-cycle mean with the input over the DC hold and the ramp. The model then runs from reset on the record's own VIN with the corner's parameters and its noise off, and measure/code_diff.tcl takes the largest difference of the signed codes over the 201 cycles from the release (model_agreement). One flipped decision is 2 LSB, so that figure sees only whole decisions. The state residual looks closer. OUTN - OUTP is read at each LATCH edge, and each cycle is replayed through the model's charge equation (the harness's +replay mode) from the transistors' own state, code and DOUT, so no error carries from one cycle to the next. The residual, transistors less model in LSB of input, leaves out overload cycles and states beyond half the OTA's clip level. The charge on the sampling capacitors lags VIN at the source by about 24 ns, and measure/track.tcl fits that lag together with a cubic of VIN (measure/residual.tcl), since a delay of the input is not an error of the transfer. The row state_residual holds its rms to 0.05 LSB: a white error of that size puts 0.0042 LSB rms into the 7 kHz band, 71.7 dB under a -3 dBFS tone, so alone it would still hold the 70 dB rows. In the CI run below the rms residual was 0.0123 LSB at tt, 0.0137 LSB at ss_cold and 0.0158 LSB at ff_hot, with fitted lags of 24.7, 21.6 and 24.7 ns. An earlier cut read 0.197 LSB at ss_cold: each change of PRED's sign moved every DAC unit in phi1, and the auto-zeroed OTA had not settled from that kick when phi1 ended. dac_switch now holds an unselected unit on VREFN in both phases, so a step of PRED moves one unit in phi1 (design notes). The cubic fit's curvature implies an H2 of -64.7 dBc and an H3 of -73.0 dBc at -3 dBFS at tt, -76.9 and -87.5 dBc at ss_cold, and -64.6 and -72.4 dBc at ff_hot. They are not read as harmonics of the converter. At tt the residual's mean in bins of 2.5 LSB of input lies within 0.007 LSB of zero everywhere, and the fit turns the +0.003 to +0.007 LSB of the cycles on the 0.69 LSB-a-cycle ramp from -27.7 to -5 LSB into curvature. A 3 ns error of the fitted lag gives 0.004 LSB there. The record does not pin the curvature down: its input sits at -27.7 LSB or moves between -27.7 and +5 LSB at two slopes, so the lag and the curvature trade against each other, and lags 1.6 ns apart moved the tt figure from -77 to -70 dBc on one record. The static transfer of the offset_codes bench is the firmer measure. There the front end departs from the model's charge equation by at most 7.8 uV (0.00033 LSB) at codes -16 and +16 at every corner, and an error of that size in the transfer is at most -96 dBc of a -3 dBFS tone, so the fitted curvature comes from the record's dynamics and not from the transfer. tests/test_track.tcl tests the code comparison, the LATCH reading and the replay on synthetic records whose states follow the charge equation exactly, with known offsets, lags and cubics added.
 
 `make sweeps` runs the model's SNDR against input level in both modes at tt, ss_cold and ff_hot, outside CI, and writes doc/sweeps.md and doc/plots/sndr_vs_level.png. At tt, without mismatch, SNDR peaks at 86.3 dB (narrowband) and 84.8 dB (wideband) at -1 dBFS, and stays above 70 dB down to about -17 dBFS. At 0 dBFS the tone's peaks pass the predictor's clamp at 31 LSB and SNDR falls to 42 dB. `make model-plot` plots the narrowband spectrum of the sample with the lowest SNDR at ss_cold.
 
@@ -161,33 +162,32 @@ The reset test (benches/logic/reset_tb.sv) starts the predictor from power-up wi
 
 ## CI time
 
-CI may run on a machine with two cores and stops at 120 minutes, so the measure is a clean clone run pinned to two cores, `taskset -c 0,1 bash .ci/run`. The run above took 117.1 minutes (1:57:03) on this machine, over the 100 minutes that CI aims at. It used 12,903 s of user CPU. The spec check of signoff/rodvoiceadc.toml took 103.4 minutes and its planted faults 13.0 minutes, and the build, unit tests and the unit array's configuration the rest. Six cores of this machine were idle during that run, and no run on more cores was made with this design.
+CI may run on a machine with two cores and stops at 120 minutes, so the measure is a clean clone run pinned to two cores, `taskset -c 0,1 bash .ci/run`. The run above took 82.5 minutes (1:22:27) on this machine with nothing else running, against the 100 minutes that CI aims at. It used 9,774 s of user CPU. The spec check of signoff/rodvoiceadc.toml took 81.8 minutes and its planted faults 4 s, and the build, unit tests and the unit array's configuration the rest. An earlier clean-clone run of a95daba on two cores shared the machine with other simulations and was stopped after 105 minutes, near its end, and its run times are not used here. The same commit on a clean clone with all eight cores of this machine (`CI=true HOME=$(mktemp -d) bash .ci/run`, started 07:27 UTC) took 23.4 minutes (23:24), SIGNOFF PASS for both configurations, and its spec check took 22.9 minutes, of which each whole-converter run took 19.3 to 19.9 minutes.
 
-report.json gives the time of each check but not of each bench, so the table takes each run's time from its folder (the run log's last write less its command file's), with one run on each core. The spec check's runs add up to 196 minutes, 95% of its two cores.
+report.json gives the time of each check but not of each bench, so the table takes each run's time from its folder (the run log's last write less its command file's), with one run on each core. The spec check's runs add up to 163 minutes, 99.7% of its two cores.
 
 | Bench | Runs | CPU-minutes | Longest run |
 |---|---|---|---|
-| track | 3 | 66.6 | 24.0 min |
-| offset | 24 | 43.7 | 2.3 min |
-| offset_codes | 3 | 29.4 | 11.0 min |
-| cm_startup | 3 | 19.1 | 6.8 min |
-| settling | 3 | 10.6 | 3.6 min |
-| model | 24 | 6.5 | 0.3 min |
-| power | 1 | 4.9 | 4.9 min |
-| power_narrow | 1 | 3.5 | 3.5 min |
-| logic_cosim | 1 | 3.4 | 3.4 min |
-| clkgen | 5 | 2.8 | 0.9 min |
+| track | 3 | 58.6 | 20.9 min |
+| offset | 24 | 31.6 | 1.6 min |
+| offset_codes | 3 | 20.4 | 7.0 min |
+| cm_startup | 3 | 18.2 | 6.3 min |
+| settling | 3 | 8.6 | 3.0 min |
+| model | 24 | 6.6 | 0.3 min |
+| power_narrow | 1 | 3.6 | 3.6 min |
+| power | 1 | 3.5 | 3.5 min |
+| clkgen | 5 | 3.4 | 1.1 min |
+| logic_cosim | 1 | 2.5 | 2.5 min |
+| ci_reset | 3 | 2.3 | 0.8 min |
 | flow | 1 | 2.0 | 2.0 min |
-| ci_reset | 3 | 1.9 | 0.7 min |
-| rails, psrr, comparator, dac_sign, dac_inl, stability, input_switch, logic, reset | 63 | 1.8 | 0.2 min |
-| Planted faults: ota_tail_length (settling, 4 runs) | | 34.9 | |
-| Planted faults: bias_cascode_diode_length (model, 25 runs) | | 19.8 | |
+| psrr, rails, comparator, dac_sign, dac_inl, stability, input_switch, logic, reset | 67 | 1.8 | 0.2 min |
+| Planted faults (stability at three corners for the two analog faults, the logic testbench for the third) | | 4 s in all | |
 
-Against the earlier two-core run of 163 minutes, the separate agreement run is gone (94 CPU-minutes), device bypass cut the whole-converter run by about 30%, and the clkgen, ci_reset and cm_startup records went from 69 to 24 CPU-minutes (design notes). The new offset_codes bench added 29 CPU-minutes and the settling bench's peak case about 3, besides the rails bench and the extra PSRR case, which are small. The whole-converter run took 5.1 to 6.5 s a simulated cycle (1130 to 1429 s of CPU for 221 cycles). The remaining gap lies in the offset decks (73 CPU-minutes for the two benches, which keep 16 cycles and KLU without bypass because shorter records and bypass moved their figures by more than 1 uV) and the planted fault on the OTA tail, whose slow integrator makes each settling run take about 9 minutes. Each bench's time-out (`minutes`) is at least twice its longest run here.
+Against the two-core run of 077fc54 (117.1 minutes, 196 CPU-minutes in the spec check and 13 minutes of planted faults), the two analog faults are aimed at a row of the stability bench instead of the settling transient and the model (about 13 minutes), the offset decks run at trtol 14 and end 60 ns after their last sample (offset from 43.7 to 31.6 CPU-minutes, offset_codes from 29.4 to 20.4), the settling deck and the logic co-simulation took KLU, and cm_startup reads 12 cycles after the release instead of 16. The offset_codes rows now come first among the project rows, so that bench no longer runs alone at the end. The command benches' decks now run on one thread as signoff's own do. The new DAC gate costs about 3% more iterations in the offset deck. The whole-converter run took 4.83 to 5.62 s a simulated cycle (1067 to 1243 s of CPU for 221 cycles). The design notes give each comparison. Each bench's time-out (`minutes`) is at least twice its longest run here.
 
 ## Sign-off
 
-The project is judged by `signoff`, the sign-off tool of this machine, which runs every bench of signoff/rodvoiceadc.toml at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch samples where matching matters, and holds each figure to the specification's locked limits in signoff/rodvoiceadc.limits.toml. It also runs signoff/unit_array.toml, which judges the drawn array as a block of its own (DRC, LVS, extraction and its INL row). Only a last line of SIGNOFF PASS is signed off. Every row that is not met is listed in signoff/pending with its figure and reason, and `make test` prints that list. Today it holds one project row, the state residual at ss_cold, so signoff/rodvoiceadc.toml ends SIGNOFF OPEN (41 of 42 rows met, every row of the specification among them) and signoff/unit_array.toml ends SIGNOFF PASS.
+The project is judged by `signoff`, the sign-off tool of this machine, which runs every bench of signoff/rodvoiceadc.toml at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch samples where matching matters, and holds each figure to the specification's locked limits in signoff/rodvoiceadc.limits.toml. It also runs signoff/unit_array.toml, which judges the drawn array as a block of its own (DRC, LVS, extraction and its INL row). Only a last line of SIGNOFF PASS is signed off. Every row that is not met is listed in signoff/pending with its figure and reason, and `make test` prints that list. Today it is empty, and both signoff/rodvoiceadc.toml (43 of 43 rows met) and signoff/unit_array.toml end SIGNOFF PASS.
 
 ## Use
 
@@ -196,6 +196,6 @@ The build needs ngspice, xschem, Icarus Verilog, Verilator, Yosys, OpenROAD with
     make test    # netlists, logic, model, unit tests, then signoff run on each configuration
     make run     # the whole converter at typical, and build/track_tt.png from its record
 
-The Makefile takes /opt/pdk and /opt/orfs/flow when PDK_ROOT and FLOW_HOME are unset, and stops with a message naming the variable when either holds no kit or flow. The benches' measurement code (track error, wrdata records, code comparison, state residual, rail figures and DAC harmonics) is in measure/, and tools/ holds the generators, plots and install script.
+The Makefile takes /opt/pdk and /opt/orfs/flow when PDK_ROOT and FLOW_HOME are unset, and stops with a message naming the variable when either holds no kit or flow. The benches' measurement code (track error, wrdata records, code comparison, state residual, rail figures, DAC harmonics, and the ngspice settings that command benches write) is in measure/, and tools/ holds the generators, plots and install script.
 
 Both `make run` and `.ci/run` install the Debian packages they use (tcllib, patch, python3-numpy, python3-matplotlib and the like) with tools/install_packages.sh, and `.ci/run` then calls `make test`. `make logic-bench-run` runs the predictor's testbench and reset test, and `make flow` routes the predictor. `make sweeps` and `make model-plot` run the model outside CI, as above. `make crossings` runs each block's benches (all but the whole-converter and logic ones) at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md. `make layout-plot` renders doc/plots/unit_array.png from the built GDS.

@@ -63,7 +63,7 @@ so the predictor p follows x with first-order shaped error, and its mean is exac
 
 ## Performance
 
-Every figure below is the worst over the three sign-off corners: typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, -40 C, high resistors and capacitors) and fast-hot (ff, 1.98 V, 85 C, low resistors and capacitors). Rows with mismatch take 8 fixed-seed samples at each corner. The source says what was simulated. "Model" is the real-number model with its parameters from block simulations of the same corner and sample. "Extracted array" is a transistor simulation of the schematic blocks with the unit array as drawn and extracted (capacitance only). "Schematic" leaves the array out or as its load. "RTL" and "routed" are the predictor's own checks. Run [CI] is `signoff run` of signoff/rodvoiceadc.toml and signoff/unit_array.toml in `.ci/run` on a clean clone of commit 077fc54 pinned to two cores on 2026-12-24 (started 00:49 UTC), and every figure without another run named comes from it.
+Every figure below is the worst over the three sign-off corners: typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, -40 C, high resistors and capacitors) and fast-hot (ff, 1.98 V, 85 C, low resistors and capacitors). Rows with mismatch take 8 fixed-seed samples at each corner. The source says what was simulated. "Model" is the real-number model with its parameters from block simulations of the same corner and sample. "Extracted array" is a transistor simulation of the schematic blocks with the unit array as drawn and extracted (capacitance only). "Schematic" leaves the array out or as its load. "RTL" and "routed" are the predictor's own checks. Run [CI] is `signoff run` of signoff/rodvoiceadc.toml and signoff/unit_array.toml in `.ci/run` on a clean clone of commit 24d1033 pinned to two cores on 2026-12-24 (started 06:02 UTC), and every figure without another run named comes from it.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
@@ -71,33 +71,34 @@ Every figure below is the worst over the three sign-off corners: typical (tt, 1.
 | Worst harmonic, H2 to H9 in the band (worst_harmonic) | at most -73 dBc | -81.1 dBc | ff_hot, sample 3 | model, extracted array |
 | Narrowband SNDR, stretch (sndr_stretch) | at least 74 dB | 78.7 dB | ss_cold, sample 3 | model, extracted array, noise estimated from .noise |
 | SNDR, -3 dBFS 1007 Hz, wideband 50 to 7000 Hz, project row (sndr_wide) | at least 70 dB | 77.3 dB | ss_cold, sample 2 | model, extracted array, noise estimated from .noise |
-| PSRR, 1 kHz VDD ripple, stretch (psrr_stretch) | at least 60 dB | 134.8 dB | ss_cold | model with supply gains from .ac of the front end, no mismatch |
+| PSRR, 1 kHz VDD ripple, stretch (psrr_stretch) | at least 60 dB | 134.7 dB | ss_cold | model with supply gains from .ac of the front end, no mismatch |
 | PSRR at ff, 85 C, 1.62 V, stretch, project row (psrr_low_supply) | at least 60 dB | 67.8 dB | ff_hot at 1.62 V | model with supply gains from .ac of the front end, no mismatch |
 | Model against transistors, largest code difference over 201 cycles (model_agreement) | at most 2 LSB | 2 LSB | every corner | model and extracted array, whole converter |
-| State residual against the model, rms, project row (state_residual) | at most 0.05 LSB | 0.197 LSB, pending; 0.023 at tt and 0.017 at ff_hot | ss_cold | model and extracted array, whole converter |
-| Static transfer against the model's charge equation, 1.62 V, project row (transfer_agreement) | at most 94 uV | 57.6 uV | ff_hot at 1.62 V, code +31 | model and extracted array |
+| State residual against the model, rms, project row (state_residual) | at most 0.05 LSB | 0.0158 LSB; 0.0123 at tt and 0.0137 at ss_cold | ff_hot | model and extracted array, whole converter |
+| Static transfer against the model's charge equation, 1.62 V, project row (transfer_agreement) | at most 94 uV | 58.4 uV | ff_hot at 1.62 V, code +31 | model and extracted array |
 | 6-bit DAC INL (dac_inl) | at most 0.02 LSB | 0.0034 LSB | ff_hot, sample 2 | extracted array |
 | Input-referred offset after auto-zero (offset) | at most 1.5 mV | 0.118 mV | ff_hot, sample 5 | extracted array |
-| Offset at codes -31, 0 and +31, VIN at the code, 1.62 V, project row (offset_codes) | at most 1.5 mV | 0.075 mV | ff_hot at 1.62 V | extracted array |
-| Integrator settling to 0.1%, one-LSB step at mid-scale and at the signal peak, wideband (integrator_settling) | at most 200 ns | 182.0 ns | tt, peak case | extracted array |
+| Offset at codes -31, 0 and +31, VIN at the code, 1.62 V, project row (offset_codes) | at most 1.5 mV | 0.076 mV | ff_hot at 1.62 V | extracted array |
+| Integrator settling to 0.1%, one-LSB step at mid-scale and at the signal peak, wideband (integrator_settling) | at most 200 ns | 181.7 ns | tt, peak case | extracted array |
 | Integrator phase margin, wideband (integrator_pm) | at least 60 deg | 82.4 deg | ss_cold | schematic |
+| Integrator loop unity-gain frequency, wideband, project row (integrator_ugf) | at least 5.5 MHz | 12.3 MHz | ss_cold | schematic |
 | CMFB loop phase margin, wideband (cm_loop_pm) | at least 45 deg | 97.9 deg | ff_hot | schematic |
 | CMFB loop gain at 10 kHz, project row (cm_loop_gain) | at least 20 dB | 32.7 dB | ss_cold | schematic |
 | CMFB loop unity crossings, project row (cm_unity_crossing) | exactly 1 | 1 | every corner | schematic |
 | Tracking of a DC input and a slow ramp, tt alone (track_typical) | at most 1.5 LSB | 0.57 LSB | tt | extracted array, whole converter |
-| Tracking of a DC input and a slow ramp (track) | at most 1.5 LSB | 0.57 LSB | tt and ss_cold | extracted array, whole converter |
-| Power, wideband, analog and logic (power) | at most 0.7 mW | 0.430 mW | tt | extracted array, whole converter, logic as kit gates |
-| Power, narrowband, analog and logic, project row (power_narrowband) | at most 0.35 mW | 0.240 mW | tt | extracted array, whole converter, logic as kit gates |
+| Tracking of a DC input and a slow ramp (track) | at most 1.5 LSB | 0.57 LSB | tt | extracted array, whole converter |
+| Power, wideband, analog and logic (power) | at most 0.7 mW | 0.426 mW | tt | extracted array, whole converter, logic as kit gates |
+| Power, narrowband, analog and logic, project row (power_narrowband) | at most 0.35 mW | 0.236 mW | tt | extracted array, whole converter, logic as kit gates |
 | Common-mode start-up from VDD and from VSS (cm_startup_from_vdd, cm_startup_from_vss) | at most 10 cycles | 7 cycles | ff_hot | extracted array |
 | Input switch on-resistance over VIN (input_switch_ron) | at most 10 kOhm | 1608 Ohm | ss_cold | schematic |
 | Comparator decision, 1 mV input (comparator_decision) | at most 3 ns | 0.82 ns | ss_cold | schematic |
 | Comparator resolves 10 uV (comparator_resolves_10uv) | at least 1 | 1 | every corner | schematic |
 | Non-overlap gap (clock_gap, clock_gap_fast) | at least 2 ns | 3.78 ns, and 3.00 ns at ff, 1.98 V, -40 C | ff_hot | schematic, on the extracted array |
 | LATCH after P2E (latch_lag) | at least 0.5 ns | 1.04 ns | ff_hot | schematic, on the extracted array |
-| LCLK capture after the comparator fires (capture_delay) | at least 20 ns | 28.1 ns | ff_hot | schematic, on the extracted array |
-| LCLK update after capture (update_spacing) | at least 20 ns | 28.4 ns | ff_hot | schematic, on the extracted array |
-| LCLK update ahead of the end of phi1, wideband (update_margin) | at least 100 ns | 156.6 ns | ss_cold | schematic, on the extracted array |
-| Ci left after one overload reset (ci_residual) | at most 0.1 LSB | 0.013 LSB | tt | extracted array |
+| LCLK capture after the comparator fires (capture_delay) | at least 20 ns | 28.5 ns | ff_hot | schematic, on the extracted array |
+| LCLK update after capture (update_spacing) | at least 20 ns | 28.3 ns | ff_hot | schematic, on the extracted array |
+| LCLK update ahead of the end of phi1, wideband (update_margin) | at least 100 ns | 156.5 ns | ss_cold | schematic, on the extracted array |
+| Ci left after one overload reset (ci_residual) | at most 0.1 LSB | 0.014 LSB | tt | extracted array |
 | DAC sign of DOUT against pol (dac_sign) | at least 1 | 1 | tt | extracted array |
 | PRED's mean error with VIN at a rail, 1,000 cycles, project row (rail_error) | at most 1.5 LSB | 1.08 LSB | tt | model |
 | Cycles to recover from a rail, project row (rail_recovery) | at most 10 cycles | 0 | every corner | model |
@@ -113,7 +114,7 @@ The model's noise is a seeded random term sized from .noise runs of the input sw
 
 ## Figure of merit
 
-For the narrowband mode, SNDR + 10 log10(3400 Hz / P) = 78.7 dB + 71.5 dB = 150.2 dB. SNDR is the worst over corners and samples from the model (ss_cold, sample 3), and P is the narrowband power at tt, 0.240 mW, from the whole converter on transistors with the extracted array and the logic as kit gates, both from run [CI]. The noise part of the SNDR is an estimate from .noise.
+For the narrowband mode, SNDR + 10 log10(3400 Hz / P) = 78.7 dB + 71.6 dB = 150.3 dB. SNDR is the worst over corners and samples from the model (ss_cold, sample 3), and P is the narrowband power at tt, 0.236 mW, from the whole converter on transistors with the extracted array and the logic as kit gates, both from run [CI]. The noise part of the SNDR is an estimate from .noise.
 
 ## Characteristics
 
@@ -135,4 +136,4 @@ The unit array as drawn in Magic: 192 cap_mim_m3_1 units of 7 x 7 um in a 12 x 1
 
 ## Limits of this data
 
-The blocks other than the unit array are simulated from schematics with estimated wire loads. Only the array is drawn and extracted. Noise figures are estimates from .noise, as above. The code comparison against the model sits at its 2 LSB limit at every corner, one flipped decision, so it sees only whole decisions. The state residual compares the two at the scale of a few hundredths of an LSB. It shows that at ss_cold each change of PRED's sign disturbs the auto-zero and leaves about 0.85 LSB in Ci for one cycle, which the model leaves out and which is pending (the design notes give the cause). The front end's static transfer near the rails departs from the model's charge equation by up to 58 uV at ff, 1.62 V, 85 C, which is not modelled. The model has no settling error within a phase, and its PSRR misses effects at the switching instants. The figures at the crossings of supply and temperature (doc/crossings.md) were run before the model and the new input gates were added and do not include them.
+The blocks other than the unit array are simulated from schematics with estimated wire loads. Only the array is drawn and extracted. Noise figures are estimates from .noise, as above. The code comparison against the model sits at its 2 LSB limit at every corner, one flipped decision, so it sees only whole decisions. The state residual compares the two at the scale of a few hundredths of an LSB. It reads 0.012 to 0.016 LSB rms. An earlier cut left about 0.85 LSB in Ci for one cycle at each change of PRED's sign at ss_cold, because every DAC unit moved in phi1; unselected units now rest on VREFN (the design notes give the cause and the fix). The front end's static transfer near the rails departs from the model's charge equation by up to 58.4 uV at ff, 1.62 V, 85 C, which is not modelled. The model has no settling error within a phase, and its PSRR misses effects at the switching instants. The figures at the crossings of supply and temperature (doc/crossings.md) were run before the model, the new input gates and the new DAC gate were added and do not include them.

@@ -219,9 +219,9 @@ Bypass alone moved the +31 figure to 0.1072 mV. Over the eight ff_hot samples th
 
 ## A sign change of the DAC disturbs the auto-zero at ss_cold
 
-The state residual at ss_cold read 0.196 LSB rms against 0.023 LSB at tt (`signoff sim signoff/rodvoiceadc.toml track --corner ss_cold`, extracted array, with an earlier cut of the new input gates). Almost all of it sat in pairs of cycles in the ramp through zero: +0.85 LSB in each cycle where PRED stepped from -1 to 0 and -0.83 LSB in each where it stepped from 0 to -1, and nothing where it stepped between 0 and +1. Those are the steps that change POL. In phi1 every dac_switch sets its unit from its sign input whether the unit is selected or not, so a change of POL moves all 31 magnitude units of each DAC half by the reference span at the LCLK update edge, 154 ns before phi1 ends. The OTA, auto-zeroed in unity feedback, takes that on its outputs. In cycle 150 OUTN - OUTP went from 26 mV to -878 mV at the edge, rang through +163 mV, and was still 94 mV from its level at the end of phi1, against 0.2 mV in a cycle without a sign change. The auto-zero therefore stores part of the kick, which the next phi2 integrates and the next sign change takes back. The error comes and goes in consecutive cycles, so its spectrum has a zero at DC and little of it falls in the band, which was not measured. The track error and the code comparison did not see it. At tt and ff_hot the auto-zero settles in time. The row state_residual stays pending at ss_cold. A fix would hold unselected units still across a change of POL in phi1, or move the update edge earlier, and either must be checked against the DAC sign and settling rows.
+The state residual at ss_cold read 0.196 LSB rms against 0.023 LSB at tt (`signoff sim signoff/rodvoiceadc.toml track --corner ss_cold`, extracted array, with an earlier cut of the new input gates). Almost all of it sat in pairs of cycles in the ramp through zero: +0.85 LSB in each cycle where PRED stepped from -1 to 0 and -0.83 LSB in each where it stepped from 0 to -1, and nothing where it stepped between 0 and +1. Those are the steps that change POL. In phi1 every dac_switch sets its unit from its sign input whether the unit is selected or not, so a change of POL moves all 31 magnitude units of each DAC half by the reference span at the LCLK update edge, 154 ns before phi1 ends. The OTA, auto-zeroed in unity feedback, takes that on its outputs. In cycle 150 OUTN - OUTP went from 26 mV to -878 mV at the edge, rang through +163 mV, and was still 94 mV from its level at the end of phi1, against 0.2 mV in a cycle without a sign change. The auto-zero therefore stores part of the kick, which the next phi2 integrates and the next sign change takes back. The error comes and goes in consecutive cycles, so its spectrum has a zero at DC and little of it falls in the band, which was not measured. The track error and the code comparison did not see it. At tt and ff_hot the auto-zero settles in time. The row state_residual was listed as pending at ss_cold, with a fix to hold unselected units still across a change of POL in phi1 or to move the update edge earlier.
 
-The fix holds every unselected unit still. dac_switch now computes UP = SEL and (NEG xnor P2) in one complex gate followed by an inverter (xschem/dac_switch.sch), so an unselected unit rests on VREFN in both phases, whatever its sign input, and a selected unit moves as before. A change of POL then moves only the units whose selection changes, one unit for each step of PRED, like the stabilizing unit that moves in every phi1 anyway. The charge each unit moves in phi2 is the same as before, so the model and the DAC's charge equation do not change. It departs from the plan's phase table, which puts every magnitude unit at the level of its sign in phi1. With the new gate (`signoff sim signoff/rodvoiceadc.toml track --corner ss_cold` and `--corner tt`, schematic blocks with the extracted array) the state residual read 0.0137 LSB rms at ss_cold and 0.0123 LSB at tt, track error 0.53 and 0.57 LSB, and the code comparison 2 LSB at both. The DAC sign bench still gives sign_match = 1, settling read 158.7 ns (mid-scale) and 141.3 ns (peak) at ss_cold and 140.2 and 181.7 ns at tt, and offset_codes at ff, 1.62 V, 85 C gave a worst offset of 0.0754 mV and a transfer difference of 58.25 uV (57.6 uV before). Each of those is one run at one corner.
+The fix holds every unselected unit still. dac_switch now computes UP = SEL and (NEG xnor P2) in one complex gate followed by an inverter (xschem/dac_switch.sch), so an unselected unit rests on VREFN in both phases, whatever its sign input, and a selected unit moves as before. A change of POL then moves only the units whose selection changes, one unit for each step of PRED, like the stabilizing unit that moves in every phi1 anyway. The charge each unit moves in phi2 is the same as before, so the model and the DAC's charge equation do not change. It departs from the plan's phase table, which puts every magnitude unit at the level of its sign in phi1. With the new gate (`signoff sim signoff/rodvoiceadc.toml track --corner ss_cold` and `--corner tt`, schematic blocks with the extracted array) the state residual read 0.0137 LSB rms at ss_cold and 0.0123 LSB at tt, track error 0.53 and 0.57 LSB, and the code comparison 2 LSB at both. The DAC sign bench still gives sign_match = 1, settling read 158.7 ns (mid-scale) and 141.3 ns (peak) at ss_cold and 140.2 and 181.7 ns at tt, and offset_codes at ff, 1.62 V, 85 C gave a worst offset of 0.0754 mV and a transfer difference of 58.25 uV (57.6 uV before). Each of those is one run at one corner. The two-core CI run of 24d1033 gave the same residuals at tt and ss_cold and 0.0158 LSB at ff_hot.
 
 ## The tail fault had moved to another device
 
@@ -245,7 +245,7 @@ The offset decks spend most of their time at the clock edges: the code-0 offset_
 
 The truncation error of the charges sets the step, so trtol and chgtol are the only settings that matter, and itl4 changes nothing in this build. trtol = 30 more than halves the time, but on the offset bench at tt it moved sample 1 from 16.54 to 17.24 uV and sample 2 from 25.85 to 22.55 uV, more than the 1 uV the figures are quoted to, and on cm_startup at tt it moved the first common-mode sample by 6 mV and the start-up counts from 5 to 16 (from VDD) and 15 (from VSS). chgtol = 1e-13 in the whole-converter deck at tt cut its time from 6.62 to 3.49 s a cycle (two runs side by side on one machine), but the track error went from 0.57 to 2.37 LSB and the code comparison from 2 to 4 LSB, so the summing nodes' charge needs the default tolerance. reltol = 1e-3 in cm_startup moved the common mode by 7 mV.
 
-A smaller step, trtol = 14, was then tried on the offset decks with the new DAC gate. On one offset run at tt (sample 1, each run on a core of its own, `rusage all`) it cut the iterations from 70,523 to 56,355 and the time from 124 to 94 s. Over the eight ff_hot samples the offset moved by at most 0.27 uV (sample 7, 33.56 to 33.83 uV; sample 5, the worst, 118.19 to 117.94 uV), at tt by 0.07 uV, and on offset_codes at ff, 1.62 V, 85 C by at most 0.7 uV (code -31), with the transfer figure going from 58.25 to 58.42 uV. Those moves are under the 1 uV that the offsets are quoted to, so both offset decks take trtol = 14. On cm_startup at tt it kept the counts but moved the first common-mode sample by 0.12 mV, more than the 0.1 mV resolution of the levels, so cm_startup keeps the default.
+A milder setting, trtol = 14, was then tried on the offset decks with the new DAC gate. On one offset run at tt (sample 1, each run on a core of its own, `rusage all`) it cut the iterations from 70,523 to 56,355 and the time from 124 to 94 s. Over the eight ff_hot samples the offset moved by at most 0.27 uV (sample 7, 33.56 to 33.83 uV; sample 5, the worst, 118.19 to 117.94 uV), at tt by 0.07 uV, and on offset_codes at ff, 1.62 V, 85 C by at most 0.7 uV (code -31), with the transfer figure going from 58.25 to 58.42 uV. Those moves are under the 1 uV that the offsets are quoted to, so both offset decks take trtol = 14. On cm_startup at tt it kept the counts but moved the first common-mode sample by 0.12 mV, more than the 0.1 mV resolution of the levels, so cm_startup keeps the default. In the whole-converter deck at tt (reltol 1e-3, KLU and bypass) trtol = 14 took 5.26 s a cycle, but PRED never acquired the input: the track error read 27.7 LSB and the code comparison 30 LSB. Why was not traced, and that deck keeps the default.
 
 ## Command benches ran ngspice on two threads
 
@@ -253,7 +253,7 @@ signoff starts the decks of deck benches with its own settings, one thread a run
 
 ## The DAC gate's cost in simulation
 
-The new dac_switch gate toggles P2_N and its inner nodes in all twelve switches at every edge of P2, where the old one moved only in selected units. On the offset deck at tt (sample 1, each run on a core of its own) it took 70,523 iterations and 124 s against 68,662 and 112 s with the old gate, and the whole-converter run at tt and ss_cold took about 3% longer in the CI run. A variant that gates P2 with SEL first, so that nothing in an unselected unit toggles, needs four more devices a switch; it took 71,567 iterations and 140 s on the same deck, and it changes the mismatch draws of every device after it, so it was not taken.
+The new dac_switch gate toggles P2_N and its inner nodes in all twelve switches at every edge of P2, where the old one moved only in selected units. On the offset deck at tt (sample 1, each run on a core of its own) it took 70,523 iterations and 124 s against 68,662 and 112 s with the old gate. The whole-converter run took 5.30 and 5.62 s a cycle at tt and ss_cold in the two-core CI run of 24d1033, with the machine otherwise idle, 6.62 and 6.66 s in that of a95daba, and 5.1 to 6.5 s over the corners with the old gate in that of 077fc54, so the machine's load moves those times by more than the gate does. A variant that gates P2 with SEL first, so that nothing in an unselected unit toggles, needs four more devices a switch; it took 71,567 iterations and 140 s on the same deck, and it changes the mismatch draws of every device after it, so it was not taken.
 
 ## Records cut for two cores
 
