@@ -56,6 +56,7 @@ unit-test: model
 	tclsh tests/test_track.tcl
 	tclsh tests/test_rails.tcl
 	tclsh tests/test_offset_codes.tcl
+	tclsh tests/test_merge_fingers.tcl
 
 # every configuration runs even after one fails, and any failure fails the target
 signoff: build

@@ -11,6 +11,12 @@ LAYERS = [
     (89, 44, 0xe74c3c, 3, "capm"),
     (71, 20, 0x8e44ad, 1, "metal4"),
     (72, 20, 0xf39c12, 2, "metal5"),
+    (68, 20, 0x1abc9c, 1, "metal1"),
+    (67, 20, 0xbdc3c7, 1, "li1"),
+    (66, 20, 0xc0392b, 7, "poly"),
+    (65, 20, 0x6ab04c, 9, "diff"),
+    (65, 44, 0x95a5a6, 9, "tap"),
+    (64, 20, 0xf6e58d, 1, "nwell"),
 ]
 
 
@@ -38,8 +44,8 @@ def main():
         props.dither_pattern = stipple
         view.insert_layer(view.end_layers(), props)
 
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox()
+    view.zoom_box(box)
     height = round(args.width * box.height() / box.width())
     view.save_image(args.png, args.width, height)
 

@@ -14,6 +14,8 @@ C {devices/iopin.sym} -400 -820 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -400 -790 0 0 {name=p8 lab=VSS}
 T {UP = SEL and (NEG xnor P2): an unselected unit rests on VREFN in both phases} -40 -810 0 0 0.4 0.4 {}
 T {so that a change of sign moves no unselected unit while the OTA is auto-zeroed in phi1} -40 -780 0 0 0.2 0.2 {}
+T {MN1, MN9-MN12 at twice the minimum width, since three are in series in the pull-down} -40 -660 0 0 0.2 0.2 {}
+T {MN2/MP3 at twice the minimum, driving four gates of the break-before-make stage} -40 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -740 0 0 {name=MN1
 L=0.15
 W=0.84

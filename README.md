@@ -55,10 +55,10 @@ Phi1 (CLK high) auto-zeroes the OTA, fills sampling capacitor A from VIN and set
 
 | Block | Source | Notes |
 |---|---|---|
-| bias | xschem/bias.sch | cascode mirrors from IBIAS, SPEED doubles the OTA units, VOCM |
-| ota | xschem/ota.sch | fully differential folded cascode, LVT NMOS input pair |
-| cmfb | xschem/cmfb.sch | switched-capacitor CMFB, preset by RST |
-| comparator | xschem/comparator.sch | StrongARM latch with an SR output, cleared by RST_N |
+| bias | xschem/bias.sch, layout/bias.tcl | cascode mirrors from IBIAS, SPEED doubles the OTA units, VOCM from 25 matched poly segments |
+| ota | xschem/ota.sch, layout/ota.tcl | fully differential folded cascode, LVT NMOS input pair as a common-centroid quad, every pair interdigitated between dummies |
+| cmfb | xschem/cmfb.sch, layout/cmfb.tcl | switched-capacitor CMFB, preset by RST, its four MIM units in one mirrored row between dummies |
+| comparator | xschem/comparator.sch, layout/comparator.tcl | StrongARM latch with an SR output, cleared by RST_N, input pair as a cross-quad and the core mirrored |
 | clkgen | xschem/clkgen.sch | non-overlapping phases, early phases, LATCH, LCLK timed by poly resistors and MIM capacitors, CIRST |
 | unit_array | xschem/unit_array.sch, layout/unit_array.tcl | 192 cap_mim_m3_1 units of 7 x 7 um, one instance each (schematic made by tools/gen_unit_array.tcl), drawn in Magic as a 12 x 16 common-centroid core with a dummy ring |
 | dac_switch | xschem/dac_switch.sch | bottom-plate switch of one DAC bit, one signed input; an unselected bit rests on VREFN |
@@ -67,6 +67,8 @@ Phi1 (CLK high) auto-zeroes the OTA, fills sampling capacitor A from VIN and set
 | frontend | spice/frontend.spice | input switches, array, DAC switches, integrator |
 | rodvoiceadc_analog | spice/rodvoiceadc_analog.spice | the whole analog macro |
 | predictor | rtl/predictor.sv | DOUT flip-flop, sign-magnitude counter, polarity, overload rule |
+
+Five blocks are drawn in Magic Tcl with the kit's device generators (`make layout`): the unit array, the OTA, the CMFB, the comparator and the bias block. Each has a configuration of kind analog in signoff/ (DRC in KLayout's deck and Magic's rules, LVS with Magic and netgen, capacitance extraction and its own rows at the three corners), and a picture in doc/plots/. The benches simulate the four transistor blocks from the project's own extraction, build/netlist/CELL.spice, in which tools/extract.tcl takes Magic's flat capacitance extraction and tools/merge_fingers.tcl writes each transistor's fingers back as one device and leaves out the shorted dummies (design notes). signoff matches these netlists against the schematics and checks their capacitance against its own extraction. The unit array is simulated from signoff's extraction. The clock generator, the DAC switches and the input switches are still simulated from their schematics, as are the switches and Ci in spice/integrator.spice, and the estimated wire loads there and in spice/frontend.spice and spice/rodvoiceadc_analog.spice stand for the nets between blocks (Ci's plates, the OTA outputs to the switches and the comparator, VIN, P2 and DEC). No estimated load lay on a net inside a drawn block.
 
 The predictor runs inside ngspice through d_cosim and Icarus (benches/include/predictor_cosim.spice), with bridges of explicit delay and kit sky130_fd_sc_hd buffers on its outputs. For the power bench it is synthesised by Yosys onto sky130_fd_sc_hd and simulated as the kit's transistor cells (benches/include/predictor_gates.spice).
 

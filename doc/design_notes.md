@@ -258,3 +258,31 @@ The new dac_switch gate toggles P2_N and its inner nodes in all twelve switches 
 ## Records cut for two cores
 
 The offset and offset_codes decks now end at 15.3 us, 60 ns after their last state sample, instead of 16 us. On the offset bench at tt (two samples) every printed digit stayed the same. KLU went into the settling deck (0.003 ns and 0.045 ns moves at tt, against the 0.1 ns the figures are quoted to) and the logic co-simulation (both error counts 0 at tt). cm_startup reads 12 cycles after the release instead of 16, since the counts and the closeness of every sample to the 1 mV band, read from the 16-cycle records of the CI run of 077fc54, give the same counts at every corner. Record lengths and tolerances are given in each deck. The project rows of the offset_codes bench now come first among the project rows, because signoff starts the benches in the order of their rows, and in the CI run of 077fc54 the offset_codes run at ff_hot started last and ran alone for 11 minutes while the other core stood idle.
+
+## Drawing the integrator's blocks
+
+The OTA, the CMFB and the comparator are drawn in Magic (layout/ota.tcl, layout/cmfb.tcl, layout/comparator.tcl), and each has a configuration of kind analog with a row on that block. The OTA's and the CMFB's rows come from the loop-gain bench, which needs the bias block as well, and signoff fails a row whose bench uses a block with no layout ("bias has no layout yet; met on the schematic") even where that block is only listed for the bench. So the bias block is drawn too (layout/bias.tcl), and signoff/ota.toml and signoff/cmfb.toml list all four blocks drawn and extracted, each with its own row.
+
+## Extracted fingers cost 13% of a transient
+
+Magic extracts every gate finger as a transistor of its own, so signoff's extraction of the OTA has 100 transistors where the schematic has 11 (88 fingers and 12 shorted dummies). The settling deck at tt took 199 s of CPU with the OTA and the CMFB extracted that way, against 176 s from the schematics and 186 s with the OTA's fingers merged in a trial netlist (each run on a core of its own, settle_ns 182.77, 181.73 and 182.80 ns). The benches now simulate the project's own netlists: tools/extract.tcl extracts the flattened block with Magic (capacitance only, every capacitor kept), and tools/merge_fingers.tcl writes the fingers of each transistor back as one device with the summed width, nf and junction areas, and leaves out the dummies whose drain, gate and source are on their bulk. signoff takes them through `extracted`, matches them against the schematics in LVS and checks their capacitance against its own extraction. With the OTA, the CMFB and the bias block on these netlists the settling deck took 194 s against 190 s from the schematics in a pair of runs side by side (settle_ns 182.76 and 181.73 ns). A merged device also draws its mismatch once, as the schematic's single instance does, where separate fingers each drew their own.
+
+## The comparator's cross tracks
+
+On the first extraction of the comparator its offset without mismatch was -6.2 mV, because OB's cross-coupling track ran beside LATCH and OA's beside the inverter node OAB. VSS shields on metal3 now lie on both sides of the DA/DB drain tracks and of the OA/OB cross tracks, and the offset without mismatch reads 0.0 mV (within the bench's 0.05 mV step) at every corner. The planted layout fault draws the OA track on past its last gate to the edge of the core (about 1.3 fF more on OA than on OB), which gives 3.6 to 18 mV. The extracted comparator decides more slowly than its schematic, 0.79 ns against 0.45 ns at tt and 1.54 ns against 0.82 ns at ss_cold for 1 mV, still under half the 3 ns row.
+
+## Magic's device generators and units
+
+The kit's generators scale their shapes by Magic's current units. Called with `units microns` in force they left out their contacts and metal1, so every layout script switches to `units default` around each generator call.
+
+## SPEED leaks at ff_hot
+
+The bias block's bench showed that the wideband current of the NMOS bias unit is not twice the narrowband one at ff_hot: 1.87 (schematic 1.872, extracted 1.870) against 2.00 at tt and 1.99 at ss_cold. In narrowband the switched-off SPEED switch MSW (LVT, gate at VDD) leaks about 0.4 uA from FAST into VBN, so the unit carries 5.95 uA instead of 5.54 uA. Narrowband then runs slightly faster and hotter than designed at ff_hot. No row depends on the ratio, and the switch is unchanged; a standard-Vt or longer MSW would remove the leak.
+
+## Planted faults on drawn blocks
+
+The OTA's tail length and the bias block's cascode diode length are now entered wrong in both the schematic and the layout script, since the benches simulate the extracted blocks and a slip in the schematic alone no longer reaches them (LVS would catch it first). Their patches say so.
+
+## The extracted comparator misses the 10 uV row
+
+With the drawn comparator in the converter's configuration, comparator_resolves_10uv fails at every corner: benches/comparator.sp reads both its +5 uV and its -5 uV inputs as 0. The schematic is exactly symmetric and passes. A ramp rising in 4 uV steps from -100 uV (one decision every 20 ns, a scratch copy of the offset bench) puts the extracted comparator's threshold without mismatch at +6 uV at tt, +18 uV at ss_cold and -18 uV at ff_hot. So at tt and ss_cold the threshold alone misses the +5 uV case, and at ff_hot, where -18 uV should have read +5 uV as 1, the decision just before it (-0.5 mV) must leave a memory of more than 20 uV, which was not traced. The extraction shows INP coupled to DA by 0.332 fF and INN to DB by 0.312 fF, from the input tracks that cross the axis at two heights above the upper row. One attempt is recorded: INN's upper gate got a metal1 riser that mirrors INP's, and the threshold at tt moved to +30 uV, so it was taken out. The row stays in signoff/pending. A crossing of the two input tracks with a twist at the axis is the next step. The 21 mV worst offset over 8 mismatch samples is what the converter's loop sees, and it is three orders above this residue.
