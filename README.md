@@ -74,39 +74,40 @@ The predictor runs inside ngspice through d_cosim and Icarus (benches/include/pr
 
 ## Results
 
-The unit array is drawn in Magic and extracted with capacitance only, and every bench of signoff/rodvoiceadc.toml simulates that extracted array. The other blocks are simulated from their schematic netlists, and the predictor runs as its RTL in d_cosim, as kit gates, or inside the model. The figures below come from `signoff run signoff/rodvoiceadc.toml` in one `.ci/run` on a clean clone pinned to two cores (`taskset -c 0,1`) on 2026-12-24 (commit 24d1033, started 06:02 UTC), at the typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, -40 C) and fast-hot (ff, 1.98 V, 85 C) corners. The worst value over the corners is given, and rows with mismatch take 8 fixed-seed samples at each corner. The gate change of the input switches changed the mismatch draws of every device after them, so a sample number names other draws than in earlier runs (design notes). doc/datasheet.md gives every row with its source. That run ended with all 43 rows met and SIGNOFF PASS for both configurations, and signoff/pending is empty.
+Five blocks are drawn and extracted with capacitance only: the unit array, the OTA, the CMFB, the comparator and the bias block. Every bench of signoff/rodvoiceadc.toml simulates those extracted views ("extracted blocks" below), while the clock generator, the DAC switches, the input switches and the switches of spice/integrator.spice are simulated from their schematic netlists. The predictor runs as its RTL in d_cosim, as kit gates, or inside the model, whose parameters come from decks of the extracted blocks at the same corner and sample. The figures below come from `signoff run signoff/rodvoiceadc.toml` in one `.ci/run` on a clean clone pinned to two cores (`taskset -c 0,1`) on 2026-12-24 (commit c5730d5, started 10:29 UTC), at the typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, -40 C) and fast-hot (ff, 1.98 V, 85 C) corners. The worst value over the corners is given, and rows with mismatch take 8 fixed-seed samples at each corner. Mismatch draws follow the devices of the simulated netlist, so a sample number names other draws than in runs with the schematic blocks. doc/datasheet.md gives every row with its source. In that run 42 of the 43 rows were met. comparator_resolves_10uv is missed on the extracted comparator and stands in signoff/pending (below), so signoff/rodvoiceadc.toml ended SIGNOFF OPEN. The five block configurations ended SIGNOFF PASS.
 
 | Row | Limit | Worst | From | At |
 |---|---|---|---|---|
-| SNDR, -3 dBFS, narrowband (300 to 3400 Hz) | at least 70 dB | 78.7 dB | model, extracted array, noise estimated from .noise | ss_cold, sample 3 |
-| Worst harmonic, same conditions | at most -73 dBc | -81.1 dBc | model, extracted array | ff_hot, sample 3 |
-| SNDR, -3 dBFS, wideband (50 to 7000 Hz), project row | at least 70 dB | 77.3 dB | model, extracted array, noise estimated from .noise | ss_cold, sample 2 |
-| PSRR, 1 kHz ripple (stretch) | at least 60 dB | 134.7 dB | model, supply gains from .ac | ss_cold |
+| SNDR, -3 dBFS, narrowband (300 to 3400 Hz) | at least 70 dB | 78.96 dB | model, extracted blocks, noise estimated from .noise | ss_cold, sample 3 |
+| Worst harmonic, same conditions | at most -73 dBc | -81.27 dBc | model, extracted blocks | ss_cold, sample 3 |
+| SNDR, -3 dBFS, wideband (50 to 7000 Hz), project row | at least 70 dB | 77.95 dB | model, extracted blocks, noise estimated from .noise | ss_cold, sample 2 |
+| PSRR, 1 kHz ripple (stretch) | at least 60 dB | 135.2 dB | model, supply gains from .ac | ss_cold |
 | PSRR at ff, 85 C and 1.62 V, project row (stretch) | at least 60 dB | 67.8 dB | model, supply gains from .ac | ff_hot at 1.62 V |
-| Model against transistors, largest code difference over 201 cycles from the release | at most 2 LSB | 2 LSB | model and transistors, extracted array | every corner |
-| State residual against the model, rms, project row | at most 0.05 LSB | 0.0158 LSB (0.0123 at tt, 0.0137 at ss_cold) | model and transistors, extracted array | ff_hot |
-| Predictor tracks DC and a slow ramp (track_error_lsb) | at most 1.5 LSB | 0.57 LSB | extracted array | tt |
-| Integrator settling to 0.1%, wideband, mid-scale and signal peak | at most 200 ns | 181.7 ns (peak case; 158.7 ns at mid-scale, ss_cold) | extracted array | tt |
-| Integrator phase margin, wideband | at least 60 deg | 82.4 deg | schematic | ss_cold |
-| Integrator loop unity-gain frequency, wideband, project row | at least 5.5 MHz | 12.3 MHz | schematic | ss_cold |
-| CMFB loop phase margin, wideband | at least 45 deg | 97.9 deg | schematic | ff_hot |
-| CMFB loop gain at 10 kHz, project row | at least 20 dB | 32.7 dB | schematic | ss_cold |
-| CMFB loop unity crossings, project row | exactly 1 | 1 | schematic | every corner |
-| Common-mode start-up from either rail | at most 10 cycles | 7 cycles | extracted array | ff_hot |
-| Input-referred offset after auto-zero | at most 1.5 mV | 0.118 mV | extracted array | ff_hot, sample 5 |
-| Offset at codes -31, 0 and +31 with VIN at the code, 1.62 V, project row | at most 1.5 mV | 0.076 mV | extracted array | ff_hot at 1.62 V |
-| Static transfer against the model's charge equation, codes -31 to +31, 1.62 V, project row | at most 94 uV | 58.4 uV (at +31) | extracted array and model | ff_hot at 1.62 V |
+| Model against transistors, largest code difference over 201 cycles from the release | at most 2 LSB | 2 LSB | model and transistors, extracted blocks | every corner |
+| State residual against the model, rms, project row | at most 0.05 LSB | 0.0151 LSB (0.0120 at ss_cold, 0.0121 at ff_hot) | model and transistors, extracted blocks | tt |
+| Predictor tracks DC and a slow ramp (track_error_lsb) | at most 1.5 LSB | 0.57 LSB | extracted blocks | tt |
+| Integrator settling to 0.1%, wideband, mid-scale and signal peak | at most 200 ns | 182.8 ns (peak case; 158.4 ns at mid-scale, ss_cold) | extracted blocks | tt |
+| Integrator phase margin, wideband | at least 60 deg | 81.1 deg | extracted blocks | ss_cold |
+| Integrator loop unity-gain frequency, wideband, project row | at least 5.5 MHz | 12.2 MHz | extracted blocks | ss_cold |
+| CMFB loop phase margin, wideband | at least 45 deg | 97.1 deg | extracted blocks | ff_hot |
+| CMFB loop gain at 10 kHz, project row | at least 20 dB | 32.1 dB | extracted blocks | ss_cold |
+| CMFB loop unity crossings, project row | exactly 1 | 1 | extracted blocks | every corner |
+| Common-mode start-up from either rail | at most 10 cycles | 7 cycles | extracted blocks | ff_hot |
+| Input-referred offset after auto-zero | at most 1.5 mV | 0.118 mV | extracted blocks | ss_cold, sample 5 |
+| Offset at codes -31, 0 and +31 with VIN at the code, 1.62 V, project row | at most 1.5 mV | 0.077 mV | extracted blocks | ff_hot at 1.62 V |
+| Static transfer against the model's charge equation, codes -31 to +31, 1.62 V, project row | at most 94 uV | 59.9 uV (at +31) | extracted blocks and model | ff_hot at 1.62 V |
 | 6-bit DAC INL | at most 0.02 LSB | 0.0034 LSB | extracted array | ff_hot, sample 2 |
-| Power, wideband, analog and logic gates | at most 0.7 mW | 0.426 mW | extracted array | tt |
-| Power, narrowband, analog and logic gates, project row | at most 0.35 mW | 0.236 mW | extracted array | tt |
-| Comparator decision, 1 mV input | at most 3 ns | 0.82 ns | schematic | ss_cold |
-| Non-overlap gap | at least 2 ns | 3.78 ns, and 3.00 ns at ff, 1.98 V, -40 C | schematic, on the extracted array | ff_hot |
-| LATCH after P2E | at least 0.5 ns | 1.04 ns | schematic, on the extracted array | ff_hot |
-| LCLK capture edge after the comparator fires | at least 20 ns | 28.5 ns | schematic, on the extracted array | ff_hot |
-| LCLK update edge after the capture edge | at least 20 ns | 28.3 ns | schematic, on the extracted array | ff_hot |
-| LCLK update edge ahead of the end of phi1 | at least 100 ns | 156.5 ns | schematic, on the extracted array | ss_cold |
-| Ci left after one overload reset | at most 0.1 LSB | 0.014 LSB | extracted array | tt |
-| Input switch on-resistance over VIN | at most 10 kOhm | 1608 Ohm | schematic | ss_cold |
+| Power, wideband, analog and logic gates | at most 0.7 mW | 0.428 mW | extracted blocks | tt |
+| Power, narrowband, analog and logic gates, project row | at most 0.35 mW | 0.236 mW | extracted blocks | tt |
+| Comparator decision, 1 mV input | at most 3 ns | 1.53 ns | extracted comparator | ss_cold |
+| Comparator resolves 10 uV, project row | at least 1 | 0, missed (pending) | extracted comparator | every corner |
+| Non-overlap gap | at least 2 ns | 3.78 ns, and 3.00 ns at ff, 1.98 V, -40 C | clkgen schematic, extracted blocks | ff_hot |
+| LATCH after P2E | at least 0.5 ns | 1.05 ns | clkgen schematic, extracted blocks | ff_hot |
+| LCLK capture edge after the comparator fires | at least 20 ns | 28.1 ns | clkgen schematic, extracted blocks | ff_hot |
+| LCLK update edge after the capture edge | at least 20 ns | 28.4 ns | clkgen schematic, extracted blocks | ff_hot |
+| LCLK update edge ahead of the end of phi1 | at least 100 ns | 156.5 ns | clkgen schematic, extracted blocks | ss_cold |
+| Ci left after one overload reset | at most 0.1 LSB | 0.014 LSB | extracted blocks | ff_hot |
+| Input switch on-resistance over VIN | at most 10 kOhm | 1608 Ohm | input switch schematic | ss_cold |
 | PRED's mean error with VIN at a rail, 1,000 cycles, project row | at most 1.5 LSB | 1.08 LSB | model | tt |
 | Cycles to recover from a rail, project row | at most 10 cycles | 0 | model | every corner |
 | Predictor testbench, failures | at most 0 | 0 | RTL | once |
@@ -114,17 +115,43 @@ The unit array is drawn in Magic and extracted with capacitance only, and every 
 | Routing violations, stock OpenROAD flow | at most 0 | 0 | routed predictor | once |
 | Setup and hold slack, 5% derate | at least 0 ns | 23.79 and 0.89 ns (slow), 26.05 and 0.27 ns (fast) | routed predictor | slow and fast libraries |
 
-The drawn array has its own configuration, signoff/unit_array.toml, which runs DRC (KLayout's deck and Magic's rules), LVS with Magic and netgen, and the INL of the extracted array alone against the design target of 0.004 LSB (worst 0.0034 LSB, 8 samples at each corner). Its planted fault, a metal4 window that leaves a bottom-plate contact unshielded from the next unit's top plate, raises that INL to 0.0149 LSB.
+The extracted comparator reads both the +5 uV and the -5 uV input of the comparator bench as 0 at every corner. Its threshold without mismatch, from a ramp rising in 4 uV steps, is +6, +18 and -18 uV at tt, ss_cold and ff_hot, against a worst offset of 21 mV over 8 mismatch samples. The design notes give what was seen and tried, and the row stays in signoff/pending until the input crossing is redrawn.
+
+## Drawn blocks
+
+Each drawn block has its own configuration, which runs DRC (KLayout's deck and Magic's rules), LVS with Magic and netgen, the extraction, and its rows on the extracted block at the three corners. The OTA's and the CMFB's rows come from the integrator's loop-gain bench, which needs the bias block and the comparator too, so those configurations list all four blocks drawn and extracted. The figures come from the CI run above.
+
+| Block | Area | Wiring capacitance | Row | Limit | Worst |
+|---|---|---|---|---|---|
+| ota | 3842 um2 | 540 fF | Integrator loop phase margin (ota_pm) | at least 60 deg | 81.1 deg (ss_cold) |
+| | | | Integrator loop unity-gain frequency (ota_ugf) | at least 5.5 MHz | 12.2 MHz (ss_cold) |
+| cmfb | 1459 um2 | 142 fF | Common-mode loop phase margin (cmfb_cm_pm) | at least 45 deg | 97.1 deg (ff_hot) |
+| | | | Common-mode loop gain at 10 kHz (cmfb_cm_gain) | at least 20 dB | 32.1 dB (ss_cold) |
+| comparator | 579 um2 | 73 fF | Offset, 8 mismatch samples (comparator_offset), design target | at most 40 mV | 21.1 mV (ff_hot, sample 3) |
+| | | | Offset without mismatch (comparator_systematic_offset) | at most 0.3 mV | 0.0 mV (0.1 mV steps) |
+| | | | Decision for 1 mV (comparator_decision) | at most 3 ns | 1.54 ns (ss_cold) |
+| bias | 5618 um2 | 320 fF | VOCM / VDD (bias_vocm_ratio) | 0.51 to 0.53 | 0.520 |
+| unit_array | | | INL of the array alone (array_inl), design target | at most 0.004 LSB | 0.0034 LSB (ff_hot, sample 2) |
+
+In the OTA the input pair is a common-centroid quad of four W = 20 pieces between LVT dummies, with the tail split into two halves outside it. The folding sources, both cascode pairs and the sinks are interdigitated A B B A rows with dummies at both ends, mirror-symmetric about the middle, and the summing-node straps (INM, INP) stay short, with a VSS strap between them and the bias lines and no output wire beside them. The CMFB's four MIM units sit in one row, C2P C1P C1N C2N, between two dummy units, with the P-side switches a mirror image of the N side and a VSS sheet between the plate drops and the phase lines. The comparator's input pair is a 2 x 2 cross-quad with dummies at both ends of each row, the latch is mirrored about its axis, and VSS shields lie on both sides of the DA/DB drain tracks and the OA/OB cross tracks. The bias block's divider is 25 equal poly segments (12 for the upper resistor, 13 for the lower, alternating) between two dummy segments.
+
+![OTA layout](doc/plots/ota.png)
+
+![CMFB layout](doc/plots/cmfb.png)
+
+![Comparator layout](doc/plots/comparator.png)
+
+![Bias block layout](doc/plots/bias.png)
 
 ![Unit array layout](doc/plots/unit_array.png)
 
-The four planted faults were each caught in that run: a long OTA tail device (L = 10 for 1) slows the integrator's loop to a unity-gain frequency of 2.57 to 2.92 MHz and fails integrator_ugf, a bias cascode diode drawn at the minimum length cuts the OTA's gain to a few and its loop to 0.28 to 0.30 MHz, which fails the same row, the overload rule counting to nine fails the predictor's testbench (284 failures), and the layout window fails array_inl (0.0149 LSB).
+The five planted faults were each caught in that run: a long OTA tail device (L = 10 for 1, in the schematic and the layout) slows the integrator's loop to a unity-gain frequency of 2.53 to 2.89 MHz and fails integrator_ugf, a bias cascode diode entered at the minimum length cuts the OTA's gain to a few and its loop to 0.27 to 0.28 MHz, which fails the same row, the overload rule counting to nine fails the predictor's testbench (284 failures), the unit array's metal4 window fails array_inl (0.0149 LSB), and the comparator's OA cross track drawn on past its last gate (about 1.3 fF more on OA than on OB) gives a systematic offset of 3.6 to 18 mV and fails comparator_systematic_offset.
 
-The plot shows the whole converter at tt with the extracted array, from the 221-cycle record of the track bench at tt in the CI run above (track_error_lsb 0.57, plotted by tools/plot_track.py from that run's record): PRED acquires x = -27.7 LSB from reset, holds it, steps to -5 and follows a ramp of 0.1 LSB per cycle through zero. `make run` makes the same plot in build/track_tt.png.
+The plot shows the whole converter at tt with the extracted blocks, from the 221-cycle record of the track bench at tt in the CI run above (track_error_lsb 0.57, plotted by tools/plot_track.py from that run's record): PRED acquires x = -27.7 LSB from reset, holds it, steps to -5 and follows a ramp of 0.1 LSB per cycle through zero. `make run` makes the same plot in build/track_tt.png.
 
 ![Whole converter at tt](doc/plots/track_tt.png)
 
-doc/crossings.md holds the block benches at the crossings of the specification's ranges, from one run of `make crossings CROSSINGS_JOBS=7` on 2026-12-23, before the model and the logic's benches were added (60 runs in 42 minutes, schematic blocks with the extracted array where signoff names it). Every row met its limit at every crossing. Two figures there stood out, and both are now traced (doc/design_review.rst, E1 and E4). The offset read 0.47 mV at ff, 1.62 V, 85 C against about 0.05 mV elsewhere, because the off LVT PMOS of each input gate, held off by only 0.12 V there, leaked 0.3 to 0.6 uA into VIN through the 1 kOhm source. Longer sampling gates and standard-Vt reference switches took that offset to 0.018 mV at mid-scale and 0.003 mV at code -31 (schematic gates with the extracted array, no mismatch, design notes), and the offset_codes bench now holds codes -31, 0 and +31 at 1.62 V at every corner. The common-mode unity-gain frequency of 164.7 MHz at ss with low resistors and capacitors, and 215 MHz at ss_cold itself, comes from a shelf in the loop gain a few dB above unity between 10 and 100 MHz, where the Ci switches' on-resistance at ss sets the output's common-mode load. The loop crosses unity once at every corner and crossing, and the stability bench now prints the gain at 10 kHz and the number of crossings, which two rows judge.
+doc/crossings.md holds the block benches at the crossings of the specification's ranges, from one run of `make crossings CROSSINGS_JOBS=7` on 2026-12-23, before the model and the logic's benches were added and before any block but the unit array was drawn (60 runs in 42 minutes, schematic blocks with the extracted array where signoff names it). It was not run again with the drawn blocks. Every row met its limit at every crossing. Two figures there stood out, and both are now traced (doc/design_review.rst, E1 and E4). The offset read 0.47 mV at ff, 1.62 V, 85 C against about 0.05 mV elsewhere, because the off LVT PMOS of each input gate, held off by only 0.12 V there, leaked 0.3 to 0.6 uA into VIN through the 1 kOhm source. Longer sampling gates and standard-Vt reference switches took that offset to 0.018 mV at mid-scale and 0.003 mV at code -31 (schematic gates with the extracted array, no mismatch, design notes), and the offset_codes bench now holds codes -31, 0 and +31 at 1.62 V at every corner. The common-mode unity-gain frequency of 164.7 MHz at ss with low resistors and capacitors, and 215 MHz at ss_cold itself, comes from a shelf in the loop gain a few dB above unity between 10 and 100 MHz, where the Ci switches' on-resistance at ss sets the output's common-mode load. The loop crosses unity once at every corner and crossing, and the stability bench now prints the gain at 10 kHz and the number of crossings, which two rows judge.
 
 ## Model
 
@@ -164,32 +191,31 @@ The reset test (benches/logic/reset_tb.sv) starts the predictor from power-up wi
 
 ## CI time
 
-CI may run on a machine with two cores and stops at 120 minutes, so the measure is a clean clone run pinned to two cores, `taskset -c 0,1 bash .ci/run`. The run above took 82.5 minutes (1:22:27) on this machine with nothing else running, against the 100 minutes that CI aims at. It used 9,774 s of user CPU. The spec check of signoff/rodvoiceadc.toml took 81.8 minutes and its planted faults 4 s, and the build, unit tests and the unit array's configuration the rest. An earlier clean-clone run of a95daba on two cores shared the machine with other simulations and was stopped after 105 minutes, near its end, and its run times are not used here. The same commit on a clean clone with all eight cores of this machine (`CI=true HOME=$(mktemp -d) bash .ci/run`, started 07:27 UTC) took 23.4 minutes (23:24), SIGNOFF PASS for both configurations, and its spec check took 22.9 minutes, of which each whole-converter run took 19.3 to 19.9 minutes.
+CI may run on a machine with two cores and stops at 120 minutes, so the measure is a clean clone run pinned to two cores, `taskset -c 0,1 bash .ci/run`. The run of c5730d5 above took 102.8 minutes (6,171 s), over the 100 minutes that CI aims at, with 12,151 s of user CPU. While it ran, only edits of the documents and one `duplicates` run were made on this machine. The spec check of signoff/rodvoiceadc.toml took 100.6 minutes and its planted faults 13 s. The five block configurations took 2.5 minutes together (the comparator's offset samples 50 s of it), and the build and unit tests the rest.
 
-report.json gives the time of each check but not of each bench, so the table takes each run's time from its folder (the run log's last write less its command file's), with one run on each core. The spec check's runs add up to 163 minutes, 99.7% of its two cores.
+report.json gives the time of each check but not of each bench, so the table takes each run's time from its folder (the run log's last write less its command file's), with one run on each core. The spec check's runs add up to 200.6 minutes, against 163.3 minutes in the run of 24d1033 with only the array drawn.
 
-| Bench | Runs | CPU-minutes | Longest run |
-|---|---|---|---|
-| track | 3 | 58.6 | 20.9 min |
-| offset | 24 | 31.6 | 1.6 min |
-| offset_codes | 3 | 20.4 | 7.0 min |
-| cm_startup | 3 | 18.2 | 6.3 min |
-| settling | 3 | 8.6 | 3.0 min |
-| model | 24 | 6.6 | 0.3 min |
-| power_narrow | 1 | 3.6 | 3.6 min |
-| power | 1 | 3.5 | 3.5 min |
-| clkgen | 5 | 3.4 | 1.1 min |
-| logic_cosim | 1 | 2.5 | 2.5 min |
-| ci_reset | 3 | 2.3 | 0.8 min |
-| flow | 1 | 2.0 | 2.0 min |
-| psrr, rails, comparator, dac_sign, dac_inl, stability, input_switch, logic, reset | 67 | 1.8 | 0.2 min |
-| Planted faults (stability at three corners for the two analog faults, the logic testbench for the third) | | 4 s in all | |
+| Bench | Runs | CPU-minutes | Longest run | Before (24d1033) |
+|---|---|---|---|---|
+| track | 3 | 70.5 | 24.0 min | 58.6 |
+| offset | 24 | 39.9 | 2.1 min | 31.9 |
+| offset_codes | 3 | 24.3 | 8.6 min | 20.4 |
+| cm_startup | 3 | 19.6 | 6.8 min | 18.2 |
+| settling | 3 | 9.9 | 3.5 min | 8.6 |
+| model | 24 | 7.5 | 0.4 min | 6.5 |
+| power | 1 | 6.5 | 6.5 min | 3.5 |
+| power_narrow | 1 | 6.1 | 6.1 min | 3.6 |
+| clkgen | 5 | 4.7 | 1.4 min | 3.3 |
+| logic_cosim | 1 | 4.2 | 4.2 min | 2.5 |
+| ci_reset | 3 | 2.9 | 1.0 min | 2.3 |
+| flow | 1 | 2.2 | 2.2 min | 2.0 |
+| rails, psrr, comparator, dac_sign, dac_inl, stability, input_switch, reset, logic | 67 | 2.2 | 0.3 min | 1.9 |
 
-Against the two-core run of 077fc54 (117.1 minutes, 196 CPU-minutes in the spec check and 13 minutes of planted faults), the two analog faults are aimed at a row of the stability bench instead of the settling transient and the model (about 13 minutes), the offset decks run at trtol 14 and end 60 ns after their last sample (offset from 43.7 to 31.6 CPU-minutes, offset_codes from 29.4 to 20.4), the settling deck and the logic co-simulation took KLU, and cm_startup reads 12 cycles after the release instead of 16. The offset_codes rows now come first among the project rows, so that bench no longer runs alone at the end. The command benches' decks now run on one thread as signoff's own do. The new DAC gate costs about 3% more iterations in the offset deck. The whole-converter run took 4.83 to 5.62 s a simulated cycle (1067 to 1243 s of CPU for 221 cycles). The design notes give each comparison. Each bench's time-out (`minutes`) is at least twice its longest run here.
+The rise is larger than the extraction explains. Side by side on one core each, the settling deck at tt took 194 s with the OTA, the CMFB and the bias block extracted and 190 s from their schematics (design notes), about 2%. In this run settling took 15% more than in the run of 24d1033, and power, power_narrow and logic_cosim took 65 to 85% more. Part of the rise may come from the machine rather than the netlists, but no run was repeated to separate the two, so the cause is open. Until it is found, the two-core CI misses its 100-minute aim. Each bench's time-out (`minutes`) still exceeds its longest run here.
 
 ## Sign-off
 
-The project is judged by `signoff`, the sign-off tool of this machine, which runs every bench of signoff/rodvoiceadc.toml at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch samples where matching matters, and holds each figure to the specification's locked limits in signoff/rodvoiceadc.limits.toml. It also runs signoff/unit_array.toml, which judges the drawn array as a block of its own (DRC, LVS, extraction and its INL row). Only a last line of SIGNOFF PASS is signed off. Every row that is not met is listed in signoff/pending with its figure and reason, and `make test` prints that list. Today it is empty, and both signoff/rodvoiceadc.toml (43 of 43 rows met) and signoff/unit_array.toml end SIGNOFF PASS.
+The project is judged by `signoff`, the sign-off tool of this machine, which runs every bench of signoff/rodvoiceadc.toml at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch samples where matching matters, and holds each figure to the specification's locked limits in signoff/rodvoiceadc.limits.toml. It also runs the configurations of the five drawn blocks (signoff/bias.toml, cmfb.toml, comparator.toml, ota.toml and unit_array.toml), which judge each drawn block on its own (DRC, LVS, extraction and its rows). Only a last line of SIGNOFF PASS is signed off. Every row that is not met is listed in signoff/pending with its figure and reason, and `make test` prints that list. Today it holds comparator_resolves_10uv on the extracted comparator and the project's own row ci_two_core_time (the two-core CI took 102.8 minutes), so signoff/rodvoiceadc.toml ends SIGNOFF OPEN with 42 of 43 rows met, and the five block configurations end SIGNOFF PASS.
 
 ## Use
 

@@ -63,43 +63,43 @@ so the predictor p follows x with first-order shaped error, and its mean is exac
 
 ## Performance
 
-Every figure below is the worst over the three sign-off corners: typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, -40 C, high resistors and capacitors) and fast-hot (ff, 1.98 V, 85 C, low resistors and capacitors). Rows with mismatch take 8 fixed-seed samples at each corner. The source says what was simulated. "Model" is the real-number model with its parameters from block simulations of the same corner and sample. "Extracted array" is a transistor simulation of the schematic blocks with the unit array as drawn and extracted (capacitance only). "Schematic" leaves the array out or as its load. "RTL" and "routed" are the predictor's own checks. Run [CI] is `signoff run` of signoff/rodvoiceadc.toml and signoff/unit_array.toml in `.ci/run` on a clean clone of commit 24d1033 pinned to two cores on 2026-12-24 (started 06:02 UTC), and every figure without another run named comes from it.
+Every figure below is the worst over the three sign-off corners: typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, -40 C, high resistors and capacitors) and fast-hot (ff, 1.98 V, 85 C, low resistors and capacitors). Rows with mismatch take 8 fixed-seed samples at each corner. The source says what was simulated. "Model" is the real-number model with its parameters from block simulations of the same corner and sample. "Extracted blocks" is a transistor simulation with the unit array, the OTA, the CMFB, the comparator and the bias block as drawn and extracted (capacitance only), and the clock generator, the DAC switches, the input switches and the integrator's switches from their schematics. "Extracted array" is the drawn array alone, and "schematic" a block from its schematic netlist. "RTL" and "routed" are the predictor's own checks. Run [CI] is `signoff run` of signoff/rodvoiceadc.toml and the five drawn blocks' configurations in `.ci/run` on a clean clone of commit c5730d5 pinned to two cores on 2026-12-24 (started 10:29 UTC), and every figure without another run named comes from it.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| SNDR, -3 dBFS 1022 Hz, narrowband 300 to 3400 Hz (sndr) | at least 70 dB | 78.7 dB | ss_cold, sample 3 | model, extracted array, noise estimated from .noise |
-| Worst harmonic, H2 to H9 in the band (worst_harmonic) | at most -73 dBc | -81.1 dBc | ff_hot, sample 3 | model, extracted array |
-| Narrowband SNDR, stretch (sndr_stretch) | at least 74 dB | 78.7 dB | ss_cold, sample 3 | model, extracted array, noise estimated from .noise |
-| SNDR, -3 dBFS 1007 Hz, wideband 50 to 7000 Hz, project row (sndr_wide) | at least 70 dB | 77.3 dB | ss_cold, sample 2 | model, extracted array, noise estimated from .noise |
-| PSRR, 1 kHz VDD ripple, stretch (psrr_stretch) | at least 60 dB | 134.7 dB | ss_cold | model with supply gains from .ac of the front end, no mismatch |
+| SNDR, -3 dBFS 1022 Hz, narrowband 300 to 3400 Hz (sndr) | at least 70 dB | 78.96 dB | ss_cold, sample 3 | model, extracted blocks, noise estimated from .noise |
+| Worst harmonic, H2 to H9 in the band (worst_harmonic) | at most -73 dBc | -81.27 dBc | ss_cold, sample 3 | model, extracted blocks |
+| Narrowband SNDR, stretch (sndr_stretch) | at least 74 dB | 78.96 dB | ss_cold, sample 3 | model, extracted blocks, noise estimated from .noise |
+| SNDR, -3 dBFS 1007 Hz, wideband 50 to 7000 Hz, project row (sndr_wide) | at least 70 dB | 77.95 dB | ss_cold, sample 2 | model, extracted blocks, noise estimated from .noise |
+| PSRR, 1 kHz VDD ripple, stretch (psrr_stretch) | at least 60 dB | 135.2 dB | ss_cold | model with supply gains from .ac of the front end, no mismatch |
 | PSRR at ff, 85 C, 1.62 V, stretch, project row (psrr_low_supply) | at least 60 dB | 67.8 dB | ff_hot at 1.62 V | model with supply gains from .ac of the front end, no mismatch |
-| Model against transistors, largest code difference over 201 cycles (model_agreement) | at most 2 LSB | 2 LSB | every corner | model and extracted array, whole converter |
-| State residual against the model, rms, project row (state_residual) | at most 0.05 LSB | 0.0158 LSB; 0.0123 at tt and 0.0137 at ss_cold | ff_hot | model and extracted array, whole converter |
-| Static transfer against the model's charge equation, 1.62 V, project row (transfer_agreement) | at most 94 uV | 58.4 uV | ff_hot at 1.62 V, code +31 | model and extracted array |
+| Model against transistors, largest code difference over 201 cycles (model_agreement) | at most 2 LSB | 2 LSB | every corner | model and extracted blocks, whole converter |
+| State residual against the model, rms, project row (state_residual) | at most 0.05 LSB | 0.0151 LSB; 0.0120 at ss_cold and 0.0121 at ff_hot | tt | model and extracted blocks, whole converter |
+| Static transfer against the model's charge equation, 1.62 V, project row (transfer_agreement) | at most 94 uV | 59.9 uV | ff_hot at 1.62 V, code +31 | model and extracted blocks |
 | 6-bit DAC INL (dac_inl) | at most 0.02 LSB | 0.0034 LSB | ff_hot, sample 2 | extracted array |
-| Input-referred offset after auto-zero (offset) | at most 1.5 mV | 0.118 mV | ff_hot, sample 5 | extracted array |
-| Offset at codes -31, 0 and +31, VIN at the code, 1.62 V, project row (offset_codes) | at most 1.5 mV | 0.076 mV | ff_hot at 1.62 V | extracted array |
-| Integrator settling to 0.1%, one-LSB step at mid-scale and at the signal peak, wideband (integrator_settling) | at most 200 ns | 181.7 ns | tt, peak case | extracted array |
-| Integrator phase margin, wideband (integrator_pm) | at least 60 deg | 82.4 deg | ss_cold | schematic |
-| Integrator loop unity-gain frequency, wideband, project row (integrator_ugf) | at least 5.5 MHz | 12.3 MHz | ss_cold | schematic |
-| CMFB loop phase margin, wideband (cm_loop_pm) | at least 45 deg | 97.9 deg | ff_hot | schematic |
-| CMFB loop gain at 10 kHz, project row (cm_loop_gain) | at least 20 dB | 32.7 dB | ss_cold | schematic |
-| CMFB loop unity crossings, project row (cm_unity_crossing) | exactly 1 | 1 | every corner | schematic |
-| Tracking of a DC input and a slow ramp, tt alone (track_typical) | at most 1.5 LSB | 0.57 LSB | tt | extracted array, whole converter |
-| Tracking of a DC input and a slow ramp (track) | at most 1.5 LSB | 0.57 LSB | tt | extracted array, whole converter |
-| Power, wideband, analog and logic (power) | at most 0.7 mW | 0.426 mW | tt | extracted array, whole converter, logic as kit gates |
-| Power, narrowband, analog and logic, project row (power_narrowband) | at most 0.35 mW | 0.236 mW | tt | extracted array, whole converter, logic as kit gates |
-| Common-mode start-up from VDD and from VSS (cm_startup_from_vdd, cm_startup_from_vss) | at most 10 cycles | 7 cycles | ff_hot | extracted array |
+| Input-referred offset after auto-zero (offset) | at most 1.5 mV | 0.118 mV | ss_cold, sample 5 | extracted blocks |
+| Offset at codes -31, 0 and +31, VIN at the code, 1.62 V, project row (offset_codes) | at most 1.5 mV | 0.077 mV | ff_hot at 1.62 V | extracted blocks |
+| Integrator settling to 0.1%, one-LSB step at mid-scale and at the signal peak, wideband (integrator_settling) | at most 200 ns | 182.8 ns | tt, peak case | extracted blocks |
+| Integrator phase margin, wideband (integrator_pm) | at least 60 deg | 81.1 deg | ss_cold | extracted blocks |
+| Integrator loop unity-gain frequency, wideband, project row (integrator_ugf) | at least 5.5 MHz | 12.2 MHz | ss_cold | extracted blocks |
+| CMFB loop phase margin, wideband (cm_loop_pm) | at least 45 deg | 97.1 deg | ff_hot | extracted blocks |
+| CMFB loop gain at 10 kHz, project row (cm_loop_gain) | at least 20 dB | 32.1 dB | ss_cold | extracted blocks |
+| CMFB loop unity crossings, project row (cm_unity_crossing) | exactly 1 | 1 | every corner | extracted blocks |
+| Tracking of a DC input and a slow ramp, tt alone (track_typical) | at most 1.5 LSB | 0.57 LSB | tt | extracted blocks, whole converter |
+| Tracking of a DC input and a slow ramp (track) | at most 1.5 LSB | 0.57 LSB | tt | extracted blocks, whole converter |
+| Power, wideband, analog and logic (power) | at most 0.7 mW | 0.428 mW | tt | extracted blocks, whole converter, logic as kit gates |
+| Power, narrowband, analog and logic, project row (power_narrowband) | at most 0.35 mW | 0.236 mW | tt | extracted blocks, whole converter, logic as kit gates |
+| Common-mode start-up from VDD and from VSS (cm_startup_from_vdd, cm_startup_from_vss) | at most 10 cycles | 7 cycles | ff_hot | extracted blocks |
 | Input switch on-resistance over VIN (input_switch_ron) | at most 10 kOhm | 1608 Ohm | ss_cold | schematic |
-| Comparator decision, 1 mV input (comparator_decision) | at most 3 ns | 0.82 ns | ss_cold | schematic |
-| Comparator resolves 10 uV (comparator_resolves_10uv) | at least 1 | 1 | every corner | schematic |
-| Non-overlap gap (clock_gap, clock_gap_fast) | at least 2 ns | 3.78 ns, and 3.00 ns at ff, 1.98 V, -40 C | ff_hot | schematic, on the extracted array |
-| LATCH after P2E (latch_lag) | at least 0.5 ns | 1.04 ns | ff_hot | schematic, on the extracted array |
-| LCLK capture after the comparator fires (capture_delay) | at least 20 ns | 28.5 ns | ff_hot | schematic, on the extracted array |
-| LCLK update after capture (update_spacing) | at least 20 ns | 28.3 ns | ff_hot | schematic, on the extracted array |
-| LCLK update ahead of the end of phi1, wideband (update_margin) | at least 100 ns | 156.5 ns | ss_cold | schematic, on the extracted array |
-| Ci left after one overload reset (ci_residual) | at most 0.1 LSB | 0.014 LSB | tt | extracted array |
-| DAC sign of DOUT against pol (dac_sign) | at least 1 | 1 | tt | extracted array |
+| Comparator decision, 1 mV input (comparator_decision) | at most 3 ns | 1.53 ns | ss_cold | extracted comparator |
+| Comparator resolves 10 uV (comparator_resolves_10uv) | at least 1 | 0, missed, in signoff/pending | every corner | extracted comparator |
+| Non-overlap gap (clock_gap, clock_gap_fast) | at least 2 ns | 3.78 ns, and 3.00 ns at ff, 1.98 V, -40 C | ff_hot | clkgen schematic, extracted blocks |
+| LATCH after P2E (latch_lag) | at least 0.5 ns | 1.05 ns | ff_hot | clkgen schematic, extracted blocks |
+| LCLK capture after the comparator fires (capture_delay) | at least 20 ns | 28.1 ns | ff_hot | clkgen schematic, extracted blocks |
+| LCLK update after capture (update_spacing) | at least 20 ns | 28.4 ns | ff_hot | clkgen schematic, extracted blocks |
+| LCLK update ahead of the end of phi1, wideband (update_margin) | at least 100 ns | 156.5 ns | ss_cold | clkgen schematic, extracted blocks |
+| Ci left after one overload reset (ci_residual) | at most 0.1 LSB | 0.014 LSB | ff_hot | extracted blocks |
+| DAC sign of DOUT against pol (dac_sign) | at least 1 | 1 | tt | extracted blocks |
 | PRED's mean error with VIN at a rail, 1,000 cycles, project row (rail_error) | at most 1.5 LSB | 1.08 LSB | tt | model |
 | Cycles to recover from a rail, project row (rail_recovery) | at most 10 cycles | 0 | every corner | model |
 | Predictor in d_cosim and as kit gates against a reference count (logic_cosim, logic_gates) | 0 cycles in error | 0 | tt | RTL in d_cosim, kit gates |
@@ -109,12 +109,18 @@ Every figure below is the worst over the three sign-off corners: typical (tt, 1.
 | Setup slack, 5% derate (flow_setup_slow, flow_setup_fast) | at least 0 ns | 23.79 ns slow, 26.05 ns fast | slow and fast libraries | routed |
 | Hold slack, 5% derate (flow_hold_slow, flow_hold_fast) | at least 0 ns | 0.89 ns slow, 0.27 ns fast | slow and fast libraries | routed |
 | DAC INL of the drawn array alone, design target (array_inl) | at most 0.004 LSB | 0.0034 LSB | ff_hot, sample 2 | extracted array |
+| OTA: integrator loop phase margin (ota_pm) and unity-gain frequency (ota_ugf) | at least 60 deg, at least 5.5 MHz | 81.1 deg, 12.2 MHz | ss_cold | extracted blocks, signoff/ota.toml |
+| CMFB: common-mode loop phase margin (cmfb_cm_pm) and gain at 10 kHz (cmfb_cm_gain) | at least 45 deg, at least 20 dB | 97.1 deg, 32.1 dB | ff_hot, ss_cold | extracted blocks, signoff/cmfb.toml |
+| Comparator offset over 8 samples, design target (comparator_offset) | at most 40 mV | 21.1 mV | ff_hot, sample 3 | extracted comparator |
+| Comparator offset without mismatch (comparator_systematic_offset) | at most 0.3 mV | 0.0 mV (0.1 mV steps) | every corner | extracted comparator |
+| Comparator decision, 1 mV, on the block alone (comparator_decision in signoff/comparator.toml) | at most 3 ns | 1.54 ns | ss_cold | extracted comparator |
+| Bias block VOCM / VDD (bias_vocm_ratio) | 0.51 to 0.53 | 0.520 | every corner | extracted bias block |
 
 The model's noise is a seeded random term sized from .noise runs of the input switches with their capacitors and of the integrator in each phase, because ngspice's devices are silent in transient and it has no periodic noise analysis. Every SNDR figure above is therefore an estimate in its noise part. The estimate counts the whole phi2 output noise as kept in Ci, which overstates it. The PSRR figure comes from a circuit without mismatch, whose supply gains are nearly symmetric, and from .ac with the switches held static, so it is an optimistic bound.
 
 ## Figure of merit
 
-For the narrowband mode, SNDR + 10 log10(3400 Hz / P) = 78.7 dB + 71.6 dB = 150.3 dB. SNDR is the worst over corners and samples from the model (ss_cold, sample 3), and P is the narrowband power at tt, 0.236 mW, from the whole converter on transistors with the extracted array and the logic as kit gates, both from run [CI]. The noise part of the SNDR is an estimate from .noise.
+For the narrowband mode, SNDR + 10 log10(3400 Hz / P) = 78.96 dB + 71.59 dB = 150.6 dB. SNDR is the worst over corners and samples from the model (ss_cold, sample 3), and P is the narrowband power at tt, 0.236 mW, from the whole converter on transistors with the extracted blocks and the logic as kit gates, both from run [CI]. The noise part of the SNDR is an estimate from .noise.
 
 ## Characteristics
 
@@ -126,14 +132,22 @@ The model's narrowband spectrum at the worst corner, from `make model-plot` on 2
 
 ![Model output spectrum, narrowband, ss_cold sample 3](plots/model_spectrum.png)
 
-The whole converter on transistors at tt with the extracted array and the predictor in d_cosim, from the track bench's 221-cycle record at tt in run [CI] (track_error_lsb 0.57, wideband). PRED acquires x = -27.7 LSB from reset, holds it, steps to -5 LSB and follows a ramp of 0.1 LSB per cycle through zero.
+The whole converter on transistors at tt with the extracted blocks and the predictor in d_cosim, from the track bench's 221-cycle record at tt in run [CI] (track_error_lsb 0.57, wideband). PRED acquires x = -27.7 LSB from reset, holds it, steps to -5 LSB and follows a ramp of 0.1 LSB per cycle through zero.
 
 ![Whole converter at tt](plots/track_tt.png)
 
-The unit array as drawn in Magic: 192 cap_mim_m3_1 units of 7 x 7 um in a 12 x 16 common-centroid core with a dummy ring, with grounded metal between the summing-node wiring and the bottom plates.
+The drawn blocks, as Magic writes them. The unit array holds 192 cap_mim_m3_1 units of 7 x 7 um in a 12 x 16 common-centroid core with a dummy ring, with grounded metal between the summing-node wiring and the bottom plates. The OTA's input pair is a common-centroid quad between dummies, and its other pairs are interdigitated rows with dummies at the ends. The CMFB's four MIM units lie in one mirrored row between dummy units, and the comparator's input pair is a cross-quad with a mirrored latch and shielded drain and cross tracks. The bias block's divider is 25 equal poly segments between dummies.
 
 ![Unit array layout](plots/unit_array.png)
 
+![OTA layout](plots/ota.png)
+
+![CMFB layout](plots/cmfb.png)
+
+![Comparator layout](plots/comparator.png)
+
+![Bias block layout](plots/bias.png)
+
 ## Limits of this data
 
-The blocks other than the unit array are simulated from schematics with estimated wire loads. Only the array is drawn and extracted. Noise figures are estimates from .noise, as above. The code comparison against the model sits at its 2 LSB limit at every corner, one flipped decision, so it sees only whole decisions. The state residual compares the two at the scale of a few hundredths of an LSB. It reads 0.012 to 0.016 LSB rms. An earlier cut left about 0.85 LSB in Ci for one cycle at each change of PRED's sign at ss_cold, because every DAC unit moved in phi1; unselected units now rest on VREFN (the design notes give the cause and the fix). The front end's static transfer near the rails departs from the model's charge equation by up to 58.4 uV at ff, 1.62 V, 85 C, which is not modelled. The model has no settling error within a phase, and its PSRR misses effects at the switching instants. The figures at the crossings of supply and temperature (doc/crossings.md) were run before the model, the new input gates and the new DAC gate were added and do not include them.
+The clock generator, the DAC switches, the input switches and the integrator's switches and Ci are simulated from schematics, and the nets between blocks carry estimated wire loads. The five drawn blocks are extracted with capacitance only, without wire resistance. The extracted comparator misses the 10 uV resolution row, since its threshold without mismatch lies 6 to 18 uV off zero (signoff/pending). Noise figures are estimates from .noise, as above. The code comparison against the model sits at its 2 LSB limit at every corner, one flipped decision, so it sees only whole decisions. The state residual compares the two at the scale of a few hundredths of an LSB. It reads 0.012 to 0.015 LSB rms. An earlier cut left about 0.85 LSB in Ci for one cycle at each change of PRED's sign at ss_cold, because every DAC unit moved in phi1; unselected units now rest on VREFN (the design notes give the cause and the fix). The front end's static transfer near the rails departs from the model's charge equation by up to 59.9 uV at ff, 1.62 V, 85 C, which is not modelled. The model has no settling error within a phase, and its PSRR misses effects at the switching instants. The figures at the crossings of supply and temperature (doc/crossings.md) were run before the model, the new input gates, the new DAC gate and the drawn blocks were added and do not include them.
