@@ -99,7 +99,7 @@ Every figure below is the worst over the three sign-off corners: typical (tt, 1.
 | LCLK update after capture (update_spacing) | at least 20 ns | 28.4 ns | ff_hot | clkgen schematic, extracted blocks |
 | LCLK update ahead of the end of phi1, wideband (update_margin) | at least 100 ns | 156.5 ns | ss_cold | clkgen schematic, extracted blocks |
 | Ci left after one overload reset (ci_residual) | at most 0.1 LSB | 0.014 LSB | ff_hot | extracted blocks |
-| DAC sign of DOUT against pol (dac_sign) | at least 1 | 1 | tt | extracted blocks |
+| DAC sign of DOUT against pol (dac_sign) | at least 1 | 1 | tt | extracted array, DAC switch schematics |
 | PRED's mean error with VIN at a rail, 1,000 cycles, project row (rail_error) | at most 1.5 LSB | 1.08 LSB | tt | model |
 | Cycles to recover from a rail, project row (rail_recovery) | at most 10 cycles | 0 | every corner | model |
 | Predictor in d_cosim and as kit gates against a reference count (logic_cosim, logic_gates) | 0 cycles in error | 0 | tt | RTL in d_cosim, kit gates |
