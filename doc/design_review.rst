@@ -157,3 +157,8 @@ A review of the signed-off design ran the benches at the edges of the specificat
      - high
      - One whole-converter run a corner instead of two, device bypass in that run, KLU and a looser truncation tolerance (trtol 14) in the offset decks, block records as long as their figures need, planted faults aimed at short benches, and time-outs at least twice each bench's run time.
      - The clean-clone `taskset -c 0,1 bash .ci/run` recorded in the README, with the CPU minutes of each bench. It took 82.5 minutes with SIGNOFF PASS for both configurations. A first round took 117.1 minutes; the planted faults on the OTA were then aimed at the stability bench's row integrator_ugf, the offset decks went to trtol 14 and end after their last sample, settling and the logic co-simulation took KLU, cm_startup reads 12 cycles after the release, and the offset_codes rows start first (design notes).
+   * - E6
+     - The README said PRED dithers by one LSB, but at some DC levels it strays 1.66 LSB; tracking rows gave 0.57 LSB undefined.
+     - low
+     - README and datasheet now say so and define the measure.
+     - No test; document text only.

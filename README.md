@@ -33,7 +33,7 @@ In units of one LSB (23.4 mV, a 64th of VREFP - VREFN), with the input x measure
     y[n] = sign(u[n])
     p[n+1] = clamp(p[n] + y[n], -31, +31)
 
-where u is the integrator state, y the decision (+1 for DOUT = 1) and p the predictor. The integrator therefore only ever holds the difference between the input and the prediction plus the stabilizing LSB, about two LSBs of swing at any input. The predictor's mean is exact, and it dithers by one LSB around the input.
+where u is the integrator state, y the decision (+1 for DOUT = 1) and p the predictor. The integrator therefore only ever holds the difference between the input and the prediction plus the stabilizing LSB, about two LSBs of swing at any input. The predictor's mean is exact. At some DC levels its dither spans four codes, so one cycle's PRED can lie up to 1.66 LSB from the input (a figure of the ideal recursion above, from the cycle-level analysis in rodvoiceadc architecture, section Loop), and tracking is judged on PRED's 4-cycle mean.
 
 Phi1 (CLK high) auto-zeroes the OTA, fills sampling capacitor A from VIN and sets up the DAC's bottom plates: each selected unit at the level of its sign, and each unselected unit on VREFN, where it stays in phi2. Phi2 (CLK low) closes Ci around the OTA and moves the charge of B's input and the DAC onto it. The two sampling capacitors are filled on alternate half-cycles, which turns the single-ended input into a balanced charge. Each one is split into halves tied to VREFP and VREFN, so the common mode comes from charge sharing with no VCM buffer. The comparator fires at the end of phi2. The logic clock LCLK captures the decision into DOUT at least 20 ns later, and its falling edge steps the counter from DOUT alone, so a slow decision can never reach the counter bits differently. After ten equal decisions in a row the overload rule resets Ci in the next phi1, which keeps a large input step from winding the integrator up.
 
@@ -85,7 +85,7 @@ Five blocks are drawn and extracted with capacitance only: the unit array, the O
 | PSRR at ff, 85 C and 1.62 V, project row (stretch) | at least 60 dB | 67.8 dB | model, supply gains from .ac | ff_hot at 1.62 V |
 | Model against transistors, largest code difference over 201 cycles from the release | at most 2 LSB | 2 LSB | model and transistors, extracted blocks | every corner |
 | State residual against the model, rms, project row | at most 0.05 LSB | 0.0151 LSB (0.0120 at ss_cold, 0.0121 at ff_hot) | model and transistors, extracted blocks | tt |
-| Predictor tracks DC and a slow ramp (track_error_lsb) | at most 1.5 LSB | 0.57 LSB | extracted blocks | tt |
+| Predictor tracking: PRED's 4-cycle mean against the input 2.5 cycles earlier, DC at x = -27.7 LSB and a ramp of 0.1 LSB a cycle (track_error_lsb) | at most 1.5 LSB | 0.57 LSB | extracted blocks | tt |
 | Integrator settling to 0.1%, wideband, mid-scale and signal peak | at most 200 ns | 182.8 ns (peak case; 158.4 ns at mid-scale, ss_cold) | extracted blocks | tt |
 | Integrator phase margin, wideband | at least 60 deg | 81.1 deg | extracted blocks | ss_cold |
 | Integrator loop unity-gain frequency, wideband, project row | at least 5.5 MHz | 12.2 MHz | extracted blocks | ss_cold |

@@ -85,8 +85,8 @@ Every figure below is the worst over the three sign-off corners: typical (tt, 1.
 | CMFB loop phase margin, wideband (cm_loop_pm) | at least 45 deg | 97.1 deg | ff_hot | extracted blocks |
 | CMFB loop gain at 10 kHz, project row (cm_loop_gain) | at least 20 dB | 32.1 dB | ss_cold | extracted blocks |
 | CMFB loop unity crossings, project row (cm_unity_crossing) | exactly 1 | 1 | every corner | extracted blocks |
-| Tracking of a DC input and a slow ramp, tt alone (track_typical) | at most 1.5 LSB | 0.57 LSB | tt | extracted blocks, whole converter |
-| Tracking of a DC input and a slow ramp (track) | at most 1.5 LSB | 0.57 LSB | tt | extracted blocks, whole converter |
+| Tracking, tt alone: PRED's 4-cycle mean against the input 2.5 cycles earlier, DC at x = -27.7 LSB and a ramp of 0.1 LSB a cycle (track_typical) | at most 1.5 LSB | 0.57 LSB | tt | extracted blocks, whole converter |
+| Tracking: PRED's 4-cycle mean against the input 2.5 cycles earlier, DC at x = -27.7 LSB and a ramp of 0.1 LSB a cycle (track) | at most 1.5 LSB | 0.57 LSB | tt | extracted blocks, whole converter |
 | Power, wideband, analog and logic (power) | at most 0.7 mW | 0.428 mW | tt | extracted blocks, whole converter, logic as kit gates |
 | Power, narrowband, analog and logic, project row (power_narrowband) | at most 0.35 mW | 0.236 mW | tt | extracted blocks, whole converter, logic as kit gates |
 | Common-mode start-up from VDD and from VSS (cm_startup_from_vdd, cm_startup_from_vss) | at most 10 cycles | 7 cycles | ff_hot | extracted blocks |
