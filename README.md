@@ -191,31 +191,31 @@ The reset test (benches/logic/reset_tb.sv) starts the predictor from power-up wi
 
 ## CI time
 
-CI may run on a machine with two cores and stops at 120 minutes, so the measure is a clean clone run pinned to two cores, `taskset -c 0,1 bash .ci/run`. The run of c5730d5 above took 102.8 minutes (6,171 s), over the 100 minutes that CI aims at, with 12,151 s of user CPU. While it ran, only edits of the documents and one `duplicates` run were made on this machine. The spec check of signoff/rodvoiceadc.toml took 100.6 minutes and its planted faults 13 s. The five block configurations took 2.5 minutes together (the comparator's offset samples 50 s of it), and the build and unit tests the rest.
+CI may run on a machine with two cores and stops at 120 minutes, so the measure is a clean clone run pinned to two cores, `taskset -c 0,1 bash .ci/run`, with an empty HOME, and it must end within 80 minutes. The latest such run, of 6257554 on 2026-12-25 (started 06:36 UTC, with the specification's documents beside the clone and nothing else running on the machine), took 109.1 minutes (6,547 s) with 12,946 s of user CPU and exited 0. Its spec check of signoff/rodvoiceadc.toml took 107.2 minutes (6,429 s) and its planted faults 8 s, and it ended as the run of c5730d5 did: 42 of 43 rows met, SIGNOFF OPEN with comparator_resolves_10uv pending, and SIGNOFF PASS for the five block configurations. The commits after c5730d5 change only documents and signoff/pending, so both runs simulated the same netlists. The run of c5730d5 above took 102.8 minutes (6,171 s) with 12,151 s of user CPU; while it ran, only edits of the documents and one `duplicates` run were made on this machine. Its spec check took 100.6 minutes, its planted faults 13 s, and the five block configurations 2.5 minutes together (the comparator's offset samples 50 s of it). Both runs are over the 80 minutes. The figures in this README and the datasheet come from the run of c5730d5. Four of them came out slightly different in the run of 6257554, all still within their limits: power, state_residual, transfer_agreement and offset_codes (design notes, with the cause not traced).
 
-report.json gives the time of each check but not of each bench, so the table takes each run's time from its folder (the run log's last write less its command file's), with one run on each core. The spec check's runs add up to 200.6 minutes, against 163.3 minutes in the run of 24d1033 with only the array drawn.
+report.json gives the time of each check but not of each bench, so the table takes each run's time from its folder (the run log's last write less its command file's), with one run on each core. In the run of 6257554 the spec check's runs add up to 213.7 minutes, against 200.6 minutes in the run of c5730d5 and 163.3 minutes in the run of 24d1033 with only the array drawn. The last group's run count for 6257554 is the number of its run folders; the table of c5730d5 gave 67 for the same group, and that count was not rechecked.
 
-| Bench | Runs | CPU-minutes | Longest run | Before (24d1033) |
-|---|---|---|---|---|
-| track | 3 | 70.5 | 24.0 min | 58.6 |
-| offset | 24 | 39.9 | 2.1 min | 31.9 |
-| offset_codes | 3 | 24.3 | 8.6 min | 20.4 |
-| cm_startup | 3 | 19.6 | 6.8 min | 18.2 |
-| settling | 3 | 9.9 | 3.5 min | 8.6 |
-| model | 24 | 7.5 | 0.4 min | 6.5 |
-| power | 1 | 6.5 | 6.5 min | 3.5 |
-| power_narrow | 1 | 6.1 | 6.1 min | 3.6 |
-| clkgen | 5 | 4.7 | 1.4 min | 3.3 |
-| logic_cosim | 1 | 4.2 | 4.2 min | 2.5 |
-| ci_reset | 3 | 2.9 | 1.0 min | 2.3 |
-| flow | 1 | 2.2 | 2.2 min | 2.0 |
-| rails, psrr, comparator, dac_sign, dac_inl, stability, input_switch, reset, logic | 67 | 2.2 | 0.3 min | 1.9 |
+| Bench | Runs | CPU-minutes (6257554) | Longest run (6257554) | c5730d5 | 24d1033 |
+|---|---|---|---|---|---|
+| track | 3 | 84.2 | 30.2 min | 70.5 | 58.6 |
+| offset | 24 | 49.6 | 2.5 min | 39.9 | 31.9 |
+| offset_codes | 3 | 22.2 | 8.0 min | 24.3 | 20.4 |
+| cm_startup | 3 | 17.5 | 6.0 min | 19.6 | 18.2 |
+| settling | 3 | 10.7 | 3.9 min | 9.9 | 8.6 |
+| model | 24 | 8.1 | 0.4 min | 7.5 | 6.5 |
+| power | 1 | 5.8 | 5.8 min | 6.5 | 3.5 |
+| power_narrow | 1 | 3.9 | 3.9 min | 6.1 | 3.6 |
+| clkgen | 5 | 3.4 | 0.9 min | 4.7 | 3.3 |
+| logic_cosim | 1 | 2.4 | 2.4 min | 4.2 | 2.5 |
+| ci_reset | 3 | 1.9 | 0.7 min | 2.9 | 2.3 |
+| flow | 1 | 1.9 | 1.9 min | 2.2 | 2.0 |
+| rails, psrr, comparator, dac_sign, dac_inl, stability, input_switch, reset, logic | 43 | 2.2 | 0.3 min | 2.2 | 1.9 |
 
-The rise is larger than the extraction explains. Side by side on one core each, the settling deck at tt took 194 s with the OTA, the CMFB and the bias block extracted and 190 s from their schematics (design notes), about 2%. In this run settling took 15% more than in the run of 24d1033, and power, power_narrow and logic_cosim took 65 to 85% more. Part of the rise may come from the machine rather than the netlists, but no run was repeated to separate the two, so the cause is open. Until it is found, the two-core CI misses its 100-minute aim. Each bench's time-out (`minutes`) still exceeds its longest run here.
+The rise is larger than the extraction explains. Side by side on one core each, the settling deck at tt took 194 s with the OTA, the CMFB and the bias block extracted and 190 s from their schematics (design notes), about 2%. In the run of c5730d5 settling took 15% more than in the run of 24d1033, and power, power_narrow and logic_cosim took 65 to 85% more. The runs of c5730d5 and 6257554 simulated the same netlists, and between them track took 19% more CPU time and offset 24% more, while power_narrow took 36% less and logic_cosim 43% less, so the machine's speed moves a bench's time by as much as the rise since 24d1033. The spec check's total stayed above 200 CPU-minutes in both, so the machine alone does not bring the run under 80 minutes, and no bench has been shortened since. The two-core CI misses its 80-minute limit and stands in signoff/pending. Each bench's time-out still exceeds its longest run in both runs.
 
 ## Sign-off
 
-The project is judged by `signoff`, the sign-off tool of this machine, which runs every bench of signoff/rodvoiceadc.toml at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch samples where matching matters, and holds each figure to the specification's locked limits in signoff/rodvoiceadc.limits.toml. It also runs the configurations of the five drawn blocks (signoff/bias.toml, cmfb.toml, comparator.toml, ota.toml and unit_array.toml), which judge each drawn block on its own (DRC, LVS, extraction and its rows). Only a last line of SIGNOFF PASS is signed off. Every row that is not met is listed in signoff/pending with its figure and reason, and `make test` prints that list. Today it holds comparator_resolves_10uv on the extracted comparator and the project's own row ci_two_core_time (the two-core CI took 102.8 minutes), so signoff/rodvoiceadc.toml ends SIGNOFF OPEN with 42 of 43 rows met, and the five block configurations end SIGNOFF PASS.
+The project is judged by `signoff`, the sign-off tool of this machine, which runs every bench of signoff/rodvoiceadc.toml at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch samples where matching matters, and holds each figure to the specification's locked limits in signoff/rodvoiceadc.limits.toml. It also runs the configurations of the five drawn blocks (signoff/bias.toml, cmfb.toml, comparator.toml, ota.toml and unit_array.toml), which judge each drawn block on its own (DRC, LVS, extraction and its rows). Only a last line of SIGNOFF PASS is signed off. Every row that is not met is listed in signoff/pending with its figure and reason, and `make test` prints that list. Today it holds comparator_resolves_10uv on the extracted comparator and the project's own row ci_two_core_time (the two-core CI of 6257554 took 109.1 minutes, over the 80 it must end within), so signoff/rodvoiceadc.toml ends SIGNOFF OPEN with 42 of 43 rows met, and the five block configurations end SIGNOFF PASS.
 
 ## Use
 

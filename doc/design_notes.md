@@ -286,3 +286,16 @@ The OTA's tail length and the bias block's cascode diode length are now entered 
 ## The extracted comparator misses the 10 uV row
 
 With the drawn comparator in the converter's configuration, comparator_resolves_10uv fails at every corner: benches/comparator.sp reads both its +5 uV and its -5 uV inputs as 0. The schematic is exactly symmetric and passes. A ramp rising in 4 uV steps from -100 uV (one decision every 20 ns, a scratch copy of the offset bench) puts the extracted comparator's threshold without mismatch at +6 uV at tt, +18 uV at ss_cold and -18 uV at ff_hot. So at tt and ss_cold the threshold alone misses the +5 uV case, and at ff_hot, where -18 uV should have read +5 uV as 1, the decision just before it (-0.5 mV) must leave a memory of more than 20 uV, which was not traced. The extraction shows INP coupled to DA by 0.332 fF and INN to DB by 0.312 fF, from the input tracks that cross the axis at two heights above the upper row. One attempt is recorded: INN's upper gate got a metal1 riser that mirrors INP's, and the threshold at tt moved to +30 uV, so it was taken out. The row stays in signoff/pending. A crossing of the two input tracks with a twist at the axis is the next step. The 21 mV worst offset over 8 mismatch samples is what the converter's loop sees, and it is three orders above this residue.
+
+## Two-core CI over its limit, and two runs of the same netlists
+
+The clean-clone run pinned to two cores (`taskset -c 0,1 bash .ci/run`) must end within 80 minutes. The run of 6257554 on 2026-12-25 took 109.1 minutes and the run of c5730d5 took 102.8. The commits between the two change only documents and signoff/pending, so both runs simulated the same netlists. Summed over each bench's run folders, the spec check took 213.7 CPU-minutes in the run of 6257554 and 200.6 in the run of c5730d5. Between the two runs, track took 19% more CPU time and offset 24% more, while power_narrow took 36% less and logic_cosim 43% less (README, table of CPU minutes). Part of the rise since 24d1033 (163.3 CPU-minutes) is therefore the machine's speed, which moves by a third from hour to hour. Both runs stay above 200 CPU-minutes, though, so the benches have to get shorter. The miss stays in signoff/pending as ci_two_core_time, and no fix has been made yet.
+
+Several figures also differ between the two runs, although the netlists, seeds and ngspice settings are the same. These are the figures that the README and datasheet print from the run of c5730d5, each against the run of 6257554:
+
+- power at tt: 0.428 against 0.441 mW
+- state_residual: 0.0151, 0.0120 and 0.0121 LSB against 0.0159, 0.013 and 0.0144 at tt, ss_cold and ff_hot
+- transfer_agreement at ff_hot and 1.62 V: 59.9 against 60.28 uV
+- offset_codes at ff_hot and 1.62 V: 0.077 against 0.0776 mV
+
+The other figures of the README's results table, compared row by row, came out the same to the digits it gives, including track (0.57, 0.53 and 0.47 LSB), model_agreement, the model's SNDR and harmonic rows, settling, the loop margins and power_narrowband. Every changed figure is still within its limit. The cause of the spread was not traced. It is open whether the runs differ in their time steps, in the d_cosim exchange or in something else, and no run was repeated to find out.
